@@ -1,0 +1,29 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all test unit signoff system pending clean
+
+all: rtl-build
+
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+system: all
+	signoff sim signoff/bosc.toml system --corner tt
+
+clean:
+	rm -rf build
+
+include $(wildcard sizing/*.mk)

@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time from the requirements and the plan alone, by working concrete cases through it. The first review found DR1 to DR7 and the plan was corrected for each. The second review added R1 and R2. The table keeps each failing case, its severity, the fix or the reason it stands open, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Rail feedthrough onto the held sample in the system bench's 1 us frames, with a 100 mV step between samp_a and samp_b at slow_cold and fast_hot. With the dummy in the switch's well, 12 to 16 % feedthrough leaves about 18.9 counts against 20.
+     - high
+     - Dummy in its own n-well tied to hold with no shared diffusion. Switch with an even finger count and its hold-side drains inside. Kvco floor of 250 MHz/V. step_counts is the half difference of the up and down frames, so offset cancels.
+     - droop bench (feedthrough_pct) and system bench (step_up_counts, step_down_counts) at every corner
+   * - DR2
+     - Tracking bandwidth at slow_cold and 1.08 V. The switch's own channel and the mux node were left out of the budget, which gives about 0.95 GHz.
+     - high
+     - Mux path of 100 ohm at most carried by the NMOS, switch of 550 ohm at most, hold node budgeted at 185 fF in track and mux node at 100 fF. Target 1.25 GHz on the schematic.
+     - tracking bench at every corner, with junction areas and wire loads
+   * - DR3
+     - Kvco at tt with a 250 MHz mid-rail frequency. The V-to-I body effect and the ring's fixed delay bring it to 168 to 198 MHz/V, so resolution fails.
+     - high
+     - Kvco/f budgeted with the body effect. Mid-rail frequency 250 to 330 MHz at tt. Counter, down-shifter and current budgets taken at 450 MHz.
+     - resolution bench (f_mid_mhz, kvco_mhz_per_v) at every corner
+   * - DR4
+     - Droop at fast_hot and 1.32 V. A dummy driven by samp itself turns on before the switch opens, and the uncancelled pedestal forward-biases the hold-side junction at 105 C.
+     - high
+     - Two inverters in series, the second driving the dummy, so the dummy turns on after the switch has opened. Pedestal of 60 mV at most.
+     - droop bench (pedestal_mv, droop_rail_fall_mv) at every corner
+   * - DR5
+     - The search truncates, and at 200 ns windows ties are common and were always broken one way.
+     - high
+     - Ties alternate between keeping and clearing the bit, clearing first. Rounding by half a step, with the sign corrected by R1.
+     - rtl bench (offsets of +0.1, +0.9 and -0.9 step, ties in both orders), offset bench (residual_mv per sample), model unit tests
+   * - DR6
+     - Extracted core with both channels on cal_lo. Interleaved ring stages couple 0.3 to 1.2 fF between the rings and pull them into lock over 2 to 8 trim steps.
+     - high
+     - Only the DC matching devices and the hold capacitors are interleaved. Each ring is one group in its own n-well and guard ring, with a grounded shield between the two.
+     - open: the core is not drawn yet. The pulling bench on the extracted core covers it and is listed in signoff/pending.
+   * - DR7
+     - CI time. Offset, system, model, flow, the core's configuration and four faults come to 210 to 250 core-minutes against 240.
+     - medium
+     - System bench at 20 minutes a corner at most, offset at 2 minutes a sample, faults aimed at the tracking, droop and rtl benches.
+     - CI log, which prints each bench's time
+   * - R1
+     - 4 us search with balance at code 18.05. With trim_half high during the search, the search keeps the largest code with code + 0.5 at or below the balance and ends at 17, so B is left 0.5 to 1.5 steps slow once trim_half drops.
+     - high
+     - trim_half stays low during conversions 1 to 5 and is asserted from conversion 6 onward, so the final code sits within half a step of the balance.
+     - model unit tests (balance at 18.05 and offsets of both signs), rtl bench, offset bench
+   * - R2
+     - fast_hot, a channel samples 1.32 V and the rail then falls to 1.08 V for the whole 1 us hold. The switch's well follows the rail, so the hold-side junction is forward-biased by up to 0.29 V.
+     - high
+     - See the droop bench result in the results table.
+     - droop bench (droop_rail_full_fall_mv, included in droop_mv)

@@ -1,0 +1,46 @@
+`timescale 1ns / 1ps
+
+module bosc_counter (
+    input  logic        vco,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        clear,
+    output logic [11:0] count
+);
+
+    logic [1:0] enable_sync;
+    logic [1:0] clear_sync;
+    logic       counter_rst_n;
+
+    // enable and clear into the vco domain
+    always_ff @(posedge vco or negedge rst_n) begin
+        if (!rst_n) begin
+            enable_sync <= 2'b00;
+            clear_sync  <= 2'b11;
+        end else begin
+            enable_sync <= {enable_sync[0], enable};
+            clear_sync  <= {clear_sync[0], clear};
+        end
+    end
+
+    // The clear comes from a flop, so it is safe as an asynchronous reset. It
+    // is released only while enable is low, when no stage toggles.
+    assign counter_rst_n = rst_n & ~clear_sync[1];
+
+    // first stage at the vco rate
+    always_ff @(posedge vco or negedge counter_rst_n) begin
+        if (!counter_rst_n)
+            count[0] <= 1'b0;
+        else if (enable_sync[1])
+            count[0] <= ~count[0];
+    end
+
+    // upper stages at half the vco rate, clocked by the carry out of the first
+    always_ff @(negedge count[0] or negedge counter_rst_n) begin
+        if (!counter_rst_n)
+            count[11:1] <= 11'd0;
+        else
+            count[11:1] <= count[11:1] + 11'd1;
+    end
+
+endmodule

@@ -1,0 +1,73 @@
+import random
+
+import pytest
+
+from model import calibration
+
+FREQUENCY_A = 300e6
+COUNTS_PER_STEP = 2.5
+
+
+def channel_b(match_code, step_hz=COUNTS_PER_STEP / 4e-6):
+    return lambda code, half: FREQUENCY_A + (code + 0.5 * half - match_code) * step_hz
+
+
+def fixed_phases(phase_a, phase_b):
+    return lambda: (phase_a, phase_b)
+
+
+def residual_steps(match_code, code):
+    return code + 0.5 - match_code
+
+
+def test_count_is_edges_in_window():
+    assert calibration.count(250e6, 1e-6, 0.0) == 250
+    assert calibration.count(250e6, 1e-6, 0.999) == 250
+    assert calibration.count(250.5e6, 1e-6, 0.6) == 251
+
+
+@pytest.mark.parametrize("phase", [-0.1, 1.0])
+def test_count_rejects_phase_outside_a_cycle(phase):
+    with pytest.raises(ValueError):
+        calibration.count(250e6, 1e-6, phase)
+
+
+@pytest.mark.parametrize("frequency", [float("nan"), 0.0, -1e6, None])
+def test_count_rejects_garbled_frequency(frequency):
+    with pytest.raises((ValueError, TypeError)):
+        calibration.count(frequency, 1e-6, 0.5)
+
+
+def test_match_above_mid_code_rounds():
+    # balance at 18.05: code 18 with half leaves 0.45 step
+    code, trace = calibration.search(lambda: FREQUENCY_A, channel_b(18.05, step_hz=1e3), 1.0, fixed_phases(0.5, 0.5))
+    assert code == 18
+    assert [visited for visited, _, _ in trace] == [16, 24, 20, 18, 19]
+
+
+def test_match_below_mid_code_rounds():
+    code, _ = calibration.search(lambda: FREQUENCY_A, channel_b(5.7, step_hz=1e3), 1.0, fixed_phases(0.5, 0.5))
+    assert code == 5
+    assert abs(residual_steps(5.7, code)) <= 0.5
+
+
+@pytest.mark.parametrize("offset_steps", [0.1, 0.9, -0.9, 7.3, -11.6])
+def test_residual_within_half_step_and_a_count(offset_steps):
+    match = calibration.CODE_MID + offset_steps
+    phases = random.Random(7)
+    code, _ = calibration.search(lambda: FREQUENCY_A, channel_b(match), 4e-6,
+                                 lambda: (phases.random(), phases.random()))
+    # one count at 4 us is 0.4 step
+    assert abs(residual_steps(match, code)) <= 0.5 + 1 / COUNTS_PER_STEP
+
+
+def test_b_faster_than_a_lowers_code():
+    high, _ = calibration.search(lambda: FREQUENCY_A, channel_b(25.2, step_hz=1e3), 1.0, fixed_phases(0.5, 0.5))
+    low, _ = calibration.search(lambda: FREQUENCY_A, channel_b(6.2, step_hz=1e3), 1.0, fixed_phases(0.5, 0.5))
+    assert (high, low) == (25, 6)
+
+
+def test_ties_alternate_starting_with_clear():
+    _, trace = calibration.search(lambda: 100.0, lambda code, half: 100.0, 1.0, fixed_phases(0.0, 0.0))
+    # clear 16, keep 8, clear 4, keep 2, clear 1
+    assert [visited for visited, _, _ in trace] == [16, 8, 12, 10, 11]
