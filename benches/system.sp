@@ -1,12 +1,175 @@
-* skeleton
+* bosc whole circuit with the sequencer rtl through d_cosim
+.include cells/bosc_afe.spice
 .include sg13g2_stdcell.spice
-vdd vdd 0 {vdd}
-vq vq 0 {vddq}
-xb a x vdd 0 sg13g2_buf_1
-va a 0 pulse(0 {vdd} 1n 50p 50p 2n 4n)
+
+.param skew=4n
+.param rail_low=1.15
+.csparam vd={vdd}
+
+* supplies
+vvdd vdd 0 {vdd}
+vvddq vddq 0 {vddq}
+
+* rail from 5 ohm, a 100 mV step between samp_a and samp_b of the two 1 us frames
+vrail rail_src 0 pwl(
++ 0 {rail_low} {2020.0n+skew/2} {rail_low} {2020.0n+skew/2+200p} {rail_low+0.1} {3100.0n+skew/2} {rail_low+0.1}
++ {3100.0n+skew/2+200p} {rail_low}
++ )
+rrail rail_src rail 5
+
+* calibration levels
+vcallo cal_lo_src 0 1.12
+rcallo cal_lo_src cal_lo 50
+vcalhi cal_hi_src 0 1.28
+rcalhi cal_hi_src cal_hi 50
+
+* sample clocks at vddq, falling edge samples, b lags a by skew (at most 8 ns)
+vsampa samp_a_src 0 pwl(
++ 0 {vddq} 60n {vddq} 60.1n 0 300n 0
++ 300.1n {vddq} 340n {vddq} 340.1n 0 580n 0
++ 580.1n {vddq} 620n {vddq} 620.1n 0 860n 0
++ 860.1n {vddq} 900n {vddq} 900.1n 0 1140n 0
++ 1140.1n {vddq} 1180n {vddq} 1180.1n 0 1420n 0
++ 1420.1n {vddq} 1460n {vddq} 1460.1n 0 1700n 0
++ 1700.1n {vddq} 1740n {vddq} 1740.1n 0 1980n 0
++ 1980.1n {vddq} 2020n {vddq} 2020.1n 0 3060n 0
++ 3060.1n {vddq} 3100n {vddq} 3100.1n 0 4140n 0
++ 4140.1n {vddq}
++ )
+rsampa samp_a_src samp_a 50
+vsampb samp_b_src 0 pwl(
++ 0 {vddq} {60.0n+skew} {vddq} {60.1n+skew} 0 300n 0
++ 300.1n {vddq} {340.0n+skew} {vddq} {340.1n+skew} 0 580n 0
++ 580.1n {vddq} {620.0n+skew} {vddq} {620.1n+skew} 0 860n 0
++ 860.1n {vddq} {900.0n+skew} {vddq} {900.1n+skew} 0 1140n 0
++ 1140.1n {vddq} {1180.0n+skew} {vddq} {1180.1n+skew} 0 1420n 0
++ 1420.1n {vddq} {1460.0n+skew} {vddq} {1460.1n+skew} 0 1700n 0
++ 1700.1n {vddq} {1740.0n+skew} {vddq} {1740.1n+skew} 0 1980n 0
++ 1980.1n {vddq} {2020.0n+skew} {vddq} {2020.1n+skew} 0 3060n 0
++ 3060.1n {vddq} {3100.0n+skew} {vddq} {3100.1n+skew} 0 4140n 0
++ 4140.1n {vddq}
++ )
+rsampb samp_b_src samp_b 50
+
+* logic inputs on vdd
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 22n 0 22.1n {vdd})
+rrst rst_src rst_n 50
+vfast fast_src 0 {vdd}
+rfast fast_src test_fast 50
+vstart start_src 0 pwl(
++ 0 0 70n 0 70.1n {vdd} 80n {vdd}
++ 80.1n 0 350n 0 350.1n {vdd} 360n {vdd}
++ 360.1n 0 630n 0 630.1n {vdd} 640n {vdd}
++ 640.1n 0 910n 0 910.1n {vdd} 920n {vdd}
++ 920.1n 0 1190n 0 1190.1n {vdd} 1200n {vdd}
++ 1200.1n 0 1470n 0 1470.1n {vdd} 1480n {vdd}
++ 1480.1n 0 1750n 0 1750.1n {vdd} 1760n {vdd}
++ 1760.1n 0 2030n 0 2030.1n {vdd} 2040n {vdd}
++ 2040.1n 0 3110n 0 3110.1n {vdd} 3120n {vdd}
++ 3120.1n 0
++ )
+rstart start_src start 50
+
+* analog front end
+xafe rail cal_lo cal_hi samp_a samp_b sel_rail sel_lo sel_hi t0 t1 t2 t3 t4 half vco_a vco_b
++ vdd vddq 0 bosc_afe
+
+* counter clock inputs
+xbufva vco_a_in vco_a vdd 0 sg13g2_buf_1
+xbufvb vco_b_in vco_b vdd 0 sg13g2_buf_1
+
+* logic
+ain [clk rst_n test_fast start vco_a_in vco_b_in] [d_clk d_rst_n d_test_fast d_start d_vco_a d_vco_b] to_logic
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+alogic [d_clk d_rst_n d_test_fast d_start d_vco_a d_vco_b]
++ [d_done d_cal_done d_sel_rail d_sel_lo d_sel_hi d_t4 d_t3 d_t2 d_t1 d_t0 d_half
++ d_ca11 d_ca10 d_ca9 d_ca8 d_ca7 d_ca6 d_ca5 d_ca4 d_ca3 d_ca2 d_ca1 d_ca0 d_cb11 d_cb10 d_cb9 d_cb8 d_cb7 d_cb6 d_cb5 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0
++ d_loa11 d_loa10 d_loa9 d_loa8 d_loa7 d_loa6 d_loa5 d_loa4 d_loa3 d_loa2 d_loa1 d_loa0 d_lob11 d_lob10 d_lob9 d_lob8 d_lob7 d_lob6 d_lob5 d_lob4 d_lob3 d_lob2 d_lob1 d_lob0
++ d_hia11 d_hia10 d_hia9 d_hia8 d_hia7 d_hia6 d_hia5 d_hia4 d_hia3 d_hia2 d_hia1 d_hia0 d_hib11 d_hib10 d_hib9 d_hib8 d_hib7 d_hib6 d_hib5 d_hib4 d_hib3 d_hib2 d_hib1 d_hib0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bosc_ctrl_cosim.vvp"] delay=10p
+
+* logic outputs, steering ones through a kit buffer each
+aout [d_done d_cal_done d_sel_rail d_sel_lo d_sel_hi d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_ca11 d_ca10 d_ca9 d_ca8 d_ca7 d_ca6 d_ca5 d_ca4 d_ca3 d_ca2 d_ca1 d_ca0 d_cb11 d_cb10 d_cb9 d_cb8 d_cb7 d_cb6 d_cb5 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0 d_loa11 d_loa10 d_loa9 d_loa8 d_loa7 d_loa6 d_loa5 d_loa4 d_loa3 d_loa2 d_loa1 d_loa0 d_lob11 d_lob10 d_lob9 d_lob8 d_lob7 d_lob6 d_lob5 d_lob4 d_lob3 d_lob2 d_lob1 d_lob0 d_hia11 d_hia10 d_hia9 d_hia8 d_hia7 d_hia6 d_hia5 d_hia4 d_hia3 d_hia2 d_hia1 d_hia0 d_hib11 d_hib10 d_hib9 d_hib8 d_hib7 d_hib6 d_hib5 d_hib4 d_hib3 d_hib2 d_hib1 d_hib0]
++ [l_done l_cal_done l_sel_rail l_sel_lo l_sel_hi l_t4 l_t3 l_t2 l_t1 l_t0 l_half
++ ca11 ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 cb11 cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
++ loa11 loa10 loa9 loa8 loa7 loa6 loa5 loa4 loa3 loa2 loa1 loa0 lob11 lob10 lob9 lob8 lob7 lob6 lob5 lob4 lob3 lob2 lob1 lob0
++ hia11 hia10 hia9 hia8 hia7 hia6 hia5 hia4 hia3 hia2 hia1 hia0 hib11 hib10 hib9 hib8 hib7 hib6 hib5 hib4 hib3 hib2 hib1 hib0] from_logic
+.model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+xbsr l_sel_rail sel_rail vdd 0 sg13g2_buf_1
+xbsl l_sel_lo sel_lo vdd 0 sg13g2_buf_1
+xbsh l_sel_hi sel_hi vdd 0 sg13g2_buf_1
+xbt4 l_t4 t4 vdd 0 sg13g2_buf_1
+xbt3 l_t3 t3 vdd 0 sg13g2_buf_1
+xbt2 l_t2 t2 vdd 0 sg13g2_buf_1
+xbt1 l_t1 t1 vdd 0 sg13g2_buf_1
+xbt0 l_t0 t0 vdd 0 sg13g2_buf_1
+xbhalf l_half half vdd 0 sg13g2_buf_1
+
+.options interp
+
 .control
 set num_threads=1
-tran 10p 10n
-meas tran vx find v(x) at=5n
+save l_done l_cal_done i(vvddq) ca11 ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 cb11 cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
++ loa11 loa10 loa9 loa8 loa7 loa6 loa5 loa4 loa3 loa2 loa1 loa0 lob11 lob10 lob9 lob8 lob7 lob6 lob5 lob4 lob3 lob2 lob1 lob0
++ hia11 hia10 hia9 hia8 hia7 hia6 hia5 hia4 hia3 hia2 hia1 hia0 hib11 hib10 hib9 hib8 hib7 hib6 hib5 hib4 hib3 hib2 hib1 hib0
+tran 50p 4195n
+let half_vdd = vd / 2
+
+* conversions until cal_done
+meas tran cal_time when v(l_cal_done)=$&half_vdd rise=1
+let cal_conversions = 0
+meas tran done_1 when v(l_done)=$&half_vdd rise=1
+let cal_conversions = cal_conversions + (done_1 le cal_time + 2e-9)
+meas tran done_2 when v(l_done)=$&half_vdd rise=2
+let cal_conversions = cal_conversions + (done_2 le cal_time + 2e-9)
+meas tran done_3 when v(l_done)=$&half_vdd rise=3
+let cal_conversions = cal_conversions + (done_3 le cal_time + 2e-9)
+meas tran done_4 when v(l_done)=$&half_vdd rise=4
+let cal_conversions = cal_conversions + (done_4 le cal_time + 2e-9)
+meas tran done_5 when v(l_done)=$&half_vdd rise=5
+let cal_conversions = cal_conversions + (done_5 le cal_time + 2e-9)
+meas tran done_6 when v(l_done)=$&half_vdd rise=6
+let cal_conversions = cal_conversions + (done_6 le cal_time + 2e-9)
+meas tran done_7 when v(l_done)=$&half_vdd rise=7
+let cal_conversions = cal_conversions + (done_7 le cal_time + 2e-9)
+meas tran done_8 when v(l_done)=$&half_vdd rise=8
+let cal_conversions = cal_conversions + (done_8 le cal_time + 2e-9)
+meas tran done_9 when v(l_done)=$&half_vdd rise=9
+let cal_conversions = cal_conversions + (done_9 le cal_time + 2e-9)
+
+* counts and records
+let count_a = (1*v(ca0) + 2*v(ca1) + 4*v(ca2) + 8*v(ca3) + 16*v(ca4) + 32*v(ca5) + 64*v(ca6) + 128*v(ca7) + 256*v(ca8) + 512*v(ca9) + 1024*v(ca10) + 2048*v(ca11)) / vd
+let count_b = (1*v(cb0) + 2*v(cb1) + 4*v(cb2) + 8*v(cb3) + 16*v(cb4) + 32*v(cb5) + 64*v(cb6) + 128*v(cb7) + 256*v(cb8) + 512*v(cb9) + 1024*v(cb10) + 2048*v(cb11)) / vd
+let lo_a = (1*v(loa0) + 2*v(loa1) + 4*v(loa2) + 8*v(loa3) + 16*v(loa4) + 32*v(loa5) + 64*v(loa6) + 128*v(loa7) + 256*v(loa8) + 512*v(loa9) + 1024*v(loa10) + 2048*v(loa11)) / vd
+let lo_b = (1*v(lob0) + 2*v(lob1) + 4*v(lob2) + 8*v(lob3) + 16*v(lob4) + 32*v(lob5) + 64*v(lob6) + 128*v(lob7) + 256*v(lob8) + 512*v(lob9) + 1024*v(lob10) + 2048*v(lob11)) / vd
+let hi_a = (1*v(hia0) + 2*v(hia1) + 4*v(hia2) + 8*v(hia3) + 16*v(hia4) + 32*v(hia5) + 64*v(hia6) + 128*v(hia7) + 256*v(hia8) + 512*v(hia9) + 1024*v(hia10) + 2048*v(hia11)) / vd
+let hi_b = (1*v(hib0) + 2*v(hib1) + 4*v(hib2) + 8*v(hib3) + 16*v(hib4) + 32*v(hib5) + 64*v(hib6) + 128*v(hib7) + 256*v(hib8) + 512*v(hib9) + 1024*v(hib10) + 2048*v(hib11)) / vd
+meas tran up_a find count_a at=3105n
+meas tran up_b find count_b at=3105n
+meas tran down_a find count_a at=4190n
+meas tran down_b find count_b at=4190n
+meas tran lo_a_count find lo_a at=4190n
+meas tran lo_b_count find lo_b at=4190n
+meas tran hi_a_count find hi_a at=4190n
+meas tran hi_b_count find hi_b at=4190n
+let lo_residual = abs(lo_b_count - lo_a_count)
+let hi_residual = abs(hi_b_count - hi_a_count)
+let cal_residual_counts = (lo_residual ge hi_residual) * lo_residual + (lo_residual lt hi_residual) * hi_residual
+let step_up_counts = up_b - up_a
+let step_down_counts = down_b - down_a
+let step_counts = (step_up_counts - step_down_counts) / 2
+
+* vddq current over the first 1 us window
+meas tran iddq avg i(vvddq) from=2065n to=3035n
+let iddq_ma = abs(iddq) * 1000
+
+echo "cal_conversions = $&cal_conversions"
+echo "cal_residual_counts = $&cal_residual_counts"
+echo "step_up_counts = $&step_up_counts"
+echo "step_down_counts = $&step_down_counts"
+echo "step_counts = $&step_counts"
+echo "iddq_ma = $&iddq_ma"
 .endc
 .end

@@ -2,7 +2,7 @@
 .subckt bosc_sampler in samp hold vddq vss
 
 * switch gate driver
-xp1 gate samp vddq vddq sg13_hv_pmos w=16u l=0.5u ng=4 ; gate rise near 100 ps into 110 fF (sampler_driver)
+xp1 gate samp vddq vddq sg13_hv_pmos w=16u l=0.5u ng=4 ; first cut from a hand estimate, no stage-delay sweep yet
 xn1 gate samp vss vss sg13_hv_nmos w=8u l=0.6u ng=2 ; turn-on edge is not critical
 
 * dummy driver, fires after the switch gate crosses mid-rail

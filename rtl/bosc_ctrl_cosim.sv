@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module bosc_ctrl_cosim (
     input  logic [0:5]  digital_in,
