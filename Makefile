@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test unit signoff system pending clean
 
