@@ -26,7 +26,7 @@ xlsh selh sel_hi sel_hi_b vdd vddq 0 bosc_levelup
 * one mux per channel
 xmuxa rail cal_lo cal_hi sel_rail sel_rail_b sel_lo sel_lo_b sel_hi sel_hi_b in_a vddq 0 bosc_mux
 xmuxb rail cal_lo cal_hi sel_rail sel_rail_b sel_lo sel_lo_b sel_hi sel_hi_b in_b vddq 0 bosc_mux
-xdut in_a in_b samp_a samp_b hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b vddq 0 bosc_core
+xdut in_a in_b samp_a samp_b hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b vbp vddq 0 bosc_core
 xfola hold_a vctl_a vbp vddq 0 bosc_follower
 xfolb hold_b vctl_b vbp vddq 0 bosc_follower
 xbias vbp vbn vddq 0 bosc_bias

@@ -10,7 +10,7 @@ xlsh sel_hi sel_hi_q sel_hi_qb vdd vddq vss bosc_levelup
 * two channels
 xmuxa rail cal_lo cal_hi sel_rail_q sel_rail_qb sel_lo_q sel_lo_qb sel_hi_q sel_hi_qb in_a vddq vss bosc_mux
 xmuxb rail cal_lo cal_hi sel_rail_q sel_rail_qb sel_lo_q sel_lo_qb sel_hi_q sel_hi_qb in_b vddq vss bosc_mux
-xcore in_a in_b samp_a samp_b hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b vddq vss bosc_core
+xcore in_a in_b samp_a samp_b hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b vbp vddq vss bosc_core
 xfola hold_a vctl_a vbp vddq vss bosc_follower
 xfolb hold_b vctl_b vbp vddq vss bosc_follower
 xdsa osc_a vco_a vdd vss bosc_downshift

@@ -1,5 +1,5 @@
 * bosc_vco
-.subckt bosc_vco vctl itrim osc vddq vss
+.subckt bosc_vco vctl itrim osc vbp vddq vss
 * v-to-i
 xvi itrim vctl src vss sg13_hv_nmos w=4u l=1u ng=2
 xrd src vss vss rppd w=1u l=20u b=0

@@ -46,7 +46,7 @@ xluh sel_hi_in sel_hi sel_hi_b vdd vddq 0 bosc_levelup
 * both channels
 xmuxa rail cal_lo cal_hi sel_rail sel_rail_b sel_lo sel_lo_b sel_hi sel_hi_b in_a vddq 0 bosc_mux
 xmuxb rail cal_lo cal_hi sel_rail sel_rail_b sel_lo sel_lo_b sel_hi sel_hi_b in_b vddq 0 bosc_mux
-xdut in_a in_b samp samp hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b vddq 0 bosc_core
+xdut in_a in_b samp samp hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b vbp vddq 0 bosc_core
 xfa hold_a vctl_a vbp vddq 0 bosc_follower
 xfb hold_b vctl_b vbp vddq 0 bosc_follower
 xbias vbp vbn vddq 0 bosc_bias
