@@ -97,15 +97,15 @@ aout [d_done d_cal_done d_sel_rail d_sel_lo d_sel_hi d_t4 d_t3 d_t2 d_t1 d_t0 d_
 + loa11 loa10 loa9 loa8 loa7 loa6 loa5 loa4 loa3 loa2 loa1 loa0 lob11 lob10 lob9 lob8 lob7 lob6 lob5 lob4 lob3 lob2 lob1 lob0
 + hia11 hia10 hia9 hia8 hia7 hia6 hia5 hia4 hia3 hia2 hia1 hia0 hib11 hib10 hib9 hib8 hib7 hib6 hib5 hib4 hib3 hib2 hib1 hib0] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-xbsr l_sel_rail sel_rail vdd 0 sg13g2_buf_1
-xbsl l_sel_lo sel_lo vdd 0 sg13g2_buf_1
-xbsh l_sel_hi sel_hi vdd 0 sg13g2_buf_1
-xbt4 l_t4 t4 vdd 0 sg13g2_buf_1
-xbt3 l_t3 t3 vdd 0 sg13g2_buf_1
-xbt2 l_t2 t2 vdd 0 sg13g2_buf_1
-xbt1 l_t1 t1 vdd 0 sg13g2_buf_1
-xbt0 l_t0 t0 vdd 0 sg13g2_buf_1
-xbhalf l_half half vdd 0 sg13g2_buf_1
+xbsr sel_rail l_sel_rail vdd 0 sg13g2_buf_1
+xbsl sel_lo l_sel_lo vdd 0 sg13g2_buf_1
+xbsh sel_hi l_sel_hi vdd 0 sg13g2_buf_1
+xbt4 t4 l_t4 vdd 0 sg13g2_buf_1
+xbt3 t3 l_t3 vdd 0 sg13g2_buf_1
+xbt2 t2 l_t2 vdd 0 sg13g2_buf_1
+xbt1 t1 l_t1 vdd 0 sg13g2_buf_1
+xbt0 t0 l_t0 vdd 0 sg13g2_buf_1
+xbhalf half l_half vdd 0 sg13g2_buf_1
 
 .options interp
 
