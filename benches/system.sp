@@ -12,8 +12,8 @@ vvddq vddq 0 {vddq}
 
 * rail from 5 ohm, a 100 mV step between samp_a and samp_b of the two 1 us frames
 vrail rail_src 0 pwl(
-+ 0 {rail_low} {2020.0n+skew/2} {rail_low} {2020.0n+skew/2+200p} {rail_low+0.1} {3100.0n+skew/2} {rail_low+0.1}
-+ {3100.0n+skew/2+200p} {rail_low}
++ 0 {rail_low} {2300.1n+skew/2} {rail_low} {2300.3n+skew/2} {rail_low+0.1}
++ {3420.1n+skew/2} {rail_low+0.1} {3420.3n+skew/2} {rail_low}
 + )
 rrail rail_src rail 5
 
@@ -23,33 +23,32 @@ rcallo cal_lo_src cal_lo 50
 vcalhi cal_hi_src 0 1.28
 rcalhi cal_hi_src cal_hi 50
 
-* sample clocks at vddq, falling edge samples, b lags a by skew (at most 8 ns)
-vsampa samp_a_src 0 pwl(
-+ 0 {vddq} 60n {vddq} 60.1n 0 300n 0
-+ 300.1n {vddq} 340n {vddq} 340.1n 0 580n 0
-+ 580.1n {vddq} 620n {vddq} 620.1n 0 860n 0
-+ 860.1n {vddq} 900n {vddq} 900.1n 0 1140n 0
-+ 1140.1n {vddq} 1180n {vddq} 1180.1n 0 1420n 0
-+ 1420.1n {vddq} 1460n {vddq} 1460.1n 0 1700n 0
-+ 1700.1n {vddq} 1740n {vddq} 1740.1n 0 1980n 0
-+ 1980.1n {vddq} 2020n {vddq} 2020.1n 0 3060n 0
-+ 3060.1n {vddq} 3100n {vddq} 3100.1n 0 4140n 0
-+ 4140.1n {vddq}
+* sample clocks at vddq, falling edge samples, b lags a by skew
+* Track starts 10 ns after the logic's done, so a mux change settles before the next sample.
+vsamp_a samp_a_src 0 pwl(
++ 0 {vddq} 60n {vddq} 60.1n 0
++ 335n 0 335.1n {vddq} 380n {vddq} 380.1n 0
++ 655n 0 655.1n {vddq} 700n {vddq} 700.1n 0
++ 975n 0 975.1n {vddq} 1020n {vddq} 1020.1n 0
++ 1295n 0 1295.1n {vddq} 1340n {vddq} 1340.1n 0
++ 1615n 0 1615.1n {vddq} 1660n {vddq} 1660.1n 0
++ 1935n 0 1935.1n {vddq} 1980n {vddq} 1980.1n 0
++ 2255n 0 2255.1n {vddq} 2300n {vddq} 2300.1n 0
++ 3385n 0 3385.1n {vddq} 3420n {vddq} 3420.1n 0
 + )
-rsampa samp_a_src samp_a 50
-vsampb samp_b_src 0 pwl(
-+ 0 {vddq} {60.0n+skew} {vddq} {60.1n+skew} 0 300n 0
-+ 300.1n {vddq} {340.0n+skew} {vddq} {340.1n+skew} 0 580n 0
-+ 580.1n {vddq} {620.0n+skew} {vddq} {620.1n+skew} 0 860n 0
-+ 860.1n {vddq} {900.0n+skew} {vddq} {900.1n+skew} 0 1140n 0
-+ 1140.1n {vddq} {1180.0n+skew} {vddq} {1180.1n+skew} 0 1420n 0
-+ 1420.1n {vddq} {1460.0n+skew} {vddq} {1460.1n+skew} 0 1700n 0
-+ 1700.1n {vddq} {1740.0n+skew} {vddq} {1740.1n+skew} 0 1980n 0
-+ 1980.1n {vddq} {2020.0n+skew} {vddq} {2020.1n+skew} 0 3060n 0
-+ 3060.1n {vddq} {3100.0n+skew} {vddq} {3100.1n+skew} 0 4140n 0
-+ 4140.1n {vddq}
+rsamp_a samp_a_src samp_a 50
+vsamp_b samp_b_src 0 pwl(
++ 0 {vddq} {60n+skew} {vddq} {60.1n+skew} 0
++ 335n 0 335.1n {vddq} {380n+skew} {vddq} {380.1n+skew} 0
++ 655n 0 655.1n {vddq} {700n+skew} {vddq} {700.1n+skew} 0
++ 975n 0 975.1n {vddq} {1020n+skew} {vddq} {1020.1n+skew} 0
++ 1295n 0 1295.1n {vddq} {1340n+skew} {vddq} {1340.1n+skew} 0
++ 1615n 0 1615.1n {vddq} {1660n+skew} {vddq} {1660.1n+skew} 0
++ 1935n 0 1935.1n {vddq} {1980n+skew} {vddq} {1980.1n+skew} 0
++ 2255n 0 2255.1n {vddq} {2300n+skew} {vddq} {2300.1n+skew} 0
++ 3385n 0 3385.1n {vddq} {3420n+skew} {vddq} {3420.1n+skew} 0
 + )
-rsampb samp_b_src samp_b 50
+rsamp_b samp_b_src samp_b 50
 
 * logic inputs on vdd
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
@@ -59,16 +58,16 @@ rrst rst_src rst_n 50
 vfast fast_src 0 {vdd}
 rfast fast_src test_fast 50
 vstart start_src 0 pwl(
-+ 0 0 70n 0 70.1n {vdd} 80n {vdd}
-+ 80.1n 0 350n 0 350.1n {vdd} 360n {vdd}
-+ 360.1n 0 630n 0 630.1n {vdd} 640n {vdd}
-+ 640.1n 0 910n 0 910.1n {vdd} 920n {vdd}
-+ 920.1n 0 1190n 0 1190.1n {vdd} 1200n {vdd}
-+ 1200.1n 0 1470n 0 1470.1n {vdd} 1480n {vdd}
-+ 1480.1n 0 1750n 0 1750.1n {vdd} 1760n {vdd}
-+ 1760.1n 0 2030n 0 2030.1n {vdd} 2040n {vdd}
-+ 2040.1n 0 3110n 0 3110.1n {vdd} 3120n {vdd}
-+ 3120.1n 0
++ 0 0
++ 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0
++ 390n 0 390.1n {vdd} 400n {vdd} 400.1n 0
++ 710n 0 710.1n {vdd} 720n {vdd} 720.1n 0
++ 1030n 0 1030.1n {vdd} 1040n {vdd} 1040.1n 0
++ 1350n 0 1350.1n {vdd} 1360n {vdd} 1360.1n 0
++ 1670n 0 1670.1n {vdd} 1680n {vdd} 1680.1n 0
++ 1990n 0 1990.1n {vdd} 2000n {vdd} 2000.1n 0
++ 2310n 0 2310.1n {vdd} 2320n {vdd} 2320.1n 0
++ 3430n 0 3430.1n {vdd} 3440n {vdd} 3440.1n 0
 + )
 rstart start_src start 50
 
@@ -114,7 +113,7 @@ set num_threads=1
 save l_done l_cal_done i(vvddq) ca11 ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 cb11 cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
 + loa11 loa10 loa9 loa8 loa7 loa6 loa5 loa4 loa3 loa2 loa1 loa0 lob11 lob10 lob9 lob8 lob7 lob6 lob5 lob4 lob3 lob2 lob1 lob0
 + hia11 hia10 hia9 hia8 hia7 hia6 hia5 hia4 hia3 hia2 hia1 hia0 hib11 hib10 hib9 hib8 hib7 hib6 hib5 hib4 hib3 hib2 hib1 hib0
-tran 50p 4195n
+tran 50p 4520n
 let half_vdd = vd / 2
 
 * conversions until cal_done
@@ -146,14 +145,14 @@ let lo_a = (1*v(loa0) + 2*v(loa1) + 4*v(loa2) + 8*v(loa3) + 16*v(loa4) + 32*v(lo
 let lo_b = (1*v(lob0) + 2*v(lob1) + 4*v(lob2) + 8*v(lob3) + 16*v(lob4) + 32*v(lob5) + 64*v(lob6) + 128*v(lob7) + 256*v(lob8) + 512*v(lob9) + 1024*v(lob10) + 2048*v(lob11)) / vd
 let hi_a = (1*v(hia0) + 2*v(hia1) + 4*v(hia2) + 8*v(hia3) + 16*v(hia4) + 32*v(hia5) + 64*v(hia6) + 128*v(hia7) + 256*v(hia8) + 512*v(hia9) + 1024*v(hia10) + 2048*v(hia11)) / vd
 let hi_b = (1*v(hib0) + 2*v(hib1) + 4*v(hib2) + 8*v(hib3) + 16*v(hib4) + 32*v(hib5) + 64*v(hib6) + 128*v(hib7) + 256*v(hib8) + 512*v(hib9) + 1024*v(hib10) + 2048*v(hib11)) / vd
-meas tran up_a find count_a at=3105n
-meas tran up_b find count_b at=3105n
-meas tran down_a find count_a at=4190n
-meas tran down_b find count_b at=4190n
-meas tran lo_a_count find lo_a at=4190n
-meas tran lo_b_count find lo_b at=4190n
-meas tran hi_a_count find hi_a at=4190n
-meas tran hi_b_count find hi_b at=4190n
+meas tran up_a find count_a at=3400n
+meas tran up_b find count_b at=3400n
+meas tran down_a find count_a at=4515n
+meas tran down_b find count_b at=4515n
+meas tran lo_a_count find lo_a at=4515n
+meas tran lo_b_count find lo_b at=4515n
+meas tran hi_a_count find hi_a at=4515n
+meas tran hi_b_count find hi_b at=4515n
 let lo_residual = abs(lo_b_count - lo_a_count)
 let hi_residual = abs(hi_b_count - hi_a_count)
 let cal_residual_counts = (lo_residual ge hi_residual) * lo_residual + (lo_residual lt hi_residual) * hi_residual
@@ -162,7 +161,7 @@ let step_down_counts = down_b - down_a
 let step_counts = (step_up_counts - step_down_counts) / 2
 
 * vddq current over the first 1 us window
-meas tran iddq avg i(vvddq) from=2065n to=3035n
+meas tran iddq avg i(vvddq) from=2345n to=3325n
 let iddq_ma = abs(iddq) * 1000
 
 echo "cal_conversions = $&cal_conversions"

@@ -1,39 +1,53 @@
 * bosc_vco
 .subckt bosc_vco vctl itrim osc vbp vddq vss
-* v-to-i
-xvi itrim vctl src vss sg13_hv_nmos w=4u l=1u ng=2
-xrd src vss vss rppd w=1u l=20u b=0
 
-* mirrors
-xpd itrim itrim vddq vddq sg13_hv_pmos w=4u l=1u ng=2
-xpm nb itrim vddq vddq sg13_hv_pmos w=4u l=1u ng=2
-xnd nb nb vss vss sg13_hv_nmos w=2u l=1u ng=1
+* v-to-i
+xvi itrim vctl src vss sg13_hv_nmos w=8u l=1u ng=2 ; gm r 5.5, gm r/(1 + n gm r) 0.72 at tt (vco_vtoi trial 2)
+xrd src vss vss rppd w=1u l=70u b=0 ; 18 kohm, 56 ua and 39.5 us from hold at 1.20 v, tt (vco_vtoi)
+
+* fixed current
+* Three bias units take 30 ua of the 56 ua at tt, so xpd carries 26 ua at every corner
+* (vco_vtoi). Their mismatch adds to the untrimmed offset.
+xf1 itrim vbp vddq vddq sg13_hv_pmos w=2u l=2u ng=1
+xf2 itrim vbp vddq vddq sg13_hv_pmos w=2u l=2u ng=1
+xf3 itrim vbp vddq vddq sg13_hv_pmos w=2u l=2u ng=1
+
+* starving mirrors
+xpd itrim itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; 13.8 mhz/ua from 20 to 30 ua at tt, 2u/1u gives 6.9 (vco_ring)
+xpm nb itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
+xnd nb nb vss vss sg13_hv_nmos w=4u l=2u ng=1
 
 * ring
-xps1 ps1 itrim vddq vddq sg13_hv_pmos w=4u l=1u ng=2
+xps1 ps1 itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
 xpi1 n1 n5 ps1 vddq sg13_hv_pmos w=1u l=0.5u ng=1
 xni1 n1 n5 ns1 vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xns1 ns1 nb vss vss sg13_hv_nmos w=2u l=1u ng=1
-xps2 ps2 itrim vddq vddq sg13_hv_pmos w=4u l=1u ng=2
+xns1 ns1 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
+
+xps2 ps2 itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
 xpi2 n2 n1 ps2 vddq sg13_hv_pmos w=1u l=0.5u ng=1
 xni2 n2 n1 ns2 vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xns2 ns2 nb vss vss sg13_hv_nmos w=2u l=1u ng=1
-xps3 ps3 itrim vddq vddq sg13_hv_pmos w=4u l=1u ng=2
+xns2 ns2 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
+
+xps3 ps3 itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
 xpi3 n3 n2 ps3 vddq sg13_hv_pmos w=1u l=0.5u ng=1
 xni3 n3 n2 ns3 vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xns3 ns3 nb vss vss sg13_hv_nmos w=2u l=1u ng=1
-xps4 ps4 itrim vddq vddq sg13_hv_pmos w=4u l=1u ng=2
+xns3 ns3 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
+
+xps4 ps4 itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
 xpi4 n4 n3 ps4 vddq sg13_hv_pmos w=1u l=0.5u ng=1
 xni4 n4 n3 ns4 vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xns4 ns4 nb vss vss sg13_hv_nmos w=2u l=1u ng=1
-xps5 ps5 itrim vddq vddq sg13_hv_pmos w=4u l=1u ng=2
+xns4 ns4 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
+
+xps5 ps5 itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
 xpi5 n5 n4 ps5 vddq sg13_hv_pmos w=1u l=0.5u ng=1
 xni5 n5 n4 ns5 vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xns5 ns5 nb vss vss sg13_hv_nmos w=2u l=1u ng=1
+xns5 ns5 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
 
-* output inverter
-xpo osc n5 vddq vddq sg13_hv_pmos w=2u l=0.5u ng=1
-xno osc n5 vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+* output buffer
+xpb buf n5 vddq vddq sg13_hv_pmos w=1u l=0.5u ng=1
+xnb buf n5 vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xpo osc buf vddq vddq sg13_hv_pmos w=4u l=0.5u ng=2 ; 0.12 ns down-shifter edges at 406 mhz, slow_cold; 8u/4u drew 38 ua more (one-off vco_ring runs)
+xno osc buf vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 
 * ring wire loads
 xw1 n1 vss cparasitic c=2f

@@ -1,160 +1,268 @@
-"""Channel offset before and after the 4 us trim search, one mismatch sample.
+"""Channel offset before and after the 4 us trim search, one mismatch sample on transistors."""
 
-Both channels run on transistors from the mux input at cal_lo to the VCO
-frequency, pedestal included. Channel B is simulated at each code that the
-search visits, and the search itself is the sequencer's, with a random ring
-phase for every count.
-"""
-
+import math
 import random
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from model import calibration, spice
 
 CAL_LO = 1.12
 CAL_HI = 1.28
+RAIL = 1.20
 GAIN_STEP = 0.02
 WINDOW_S = 4e-6
-SAMPLE_TIME = 20e-9
-PERIODS = 20
 
-DECK = """* offset sample
+FIRST_SAMPLE_NS = 5.0
+TRACK_NS = 10.0
+SAMPLE_SETTLE_NS = 35.0
+MEASURE_NS = 25.0
+EDGE_NS = 0.1
+MIN_PERIODS = 3
+A_DRIFT = 2e-3
+
+AFE = Path(__file__).resolve().parent.parent / "cells" / "bosc_afe.spice"
+
+DECK = """* offset sample {stem}
 .include {header}
 .include {netlist}
-.param vin={vin} code={code} half={half}
-.csparam vq={{vddq}}
+.include {afe}
 
-* supplies and levels
+* supplies, levels and cal_lo selected
 vq vddq 0 {{vddq}}
 vd vdd 0 {{vdd}}
-vrail rail_source 0 1.2
+vrail rail_source 0 {rail}
 rrail rail_source rail 5
-vlo lo_source 0 {{vin}}
-rlo lo_source cal_lo 5
+vlo lo_source 0 pwl({level})
+rlo lo_source cal_lo 50
 vhi hi_source 0 {cal_hi}
-rhi hi_source cal_hi 5
-
-* selects from the level shifters, cal_lo chosen
-vselr sel_rail_in 0 0
-vsell sel_lo_in 0 {{vdd}}
-vselh sel_hi_in 0 0
-xlur sel_rail_in sel_rail sel_rail_b vdd vddq 0 bosc_levelup
-xlul sel_lo_in sel_lo sel_lo_b vdd vddq 0 bosc_levelup
-xluh sel_hi_in sel_hi sel_hi_b vdd vddq 0 bosc_levelup
-
-* both channels
-xmuxa rail cal_lo cal_hi sel_rail sel_rail_b sel_lo sel_lo_b sel_hi sel_hi_b in_a vddq 0 bosc_mux
-xmuxb rail cal_lo cal_hi sel_rail sel_rail_b sel_lo sel_lo_b sel_hi sel_hi_b in_b vddq 0 bosc_mux
-xdut in_a in_b samp samp hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b vbp vddq 0 bosc_core
-xfa hold_a vctl_a vbp vddq 0 bosc_follower
-xfb hold_b vctl_b vbp vddq 0 bosc_follower
-xbias vbp vbn vddq 0 bosc_bias
-xdac t0 t1 t2 t3 t4 th itrim_b vbp vbn vddq 0 bosc_trimdac
-xdsa osc_a vco_a vdd 0 bosc_downshift
-xdsb osc_b vco_b vdd 0 bosc_downshift
+rhi hi_source cal_hi 50
+vselr sel_rail 0 0
+vsell sel_lo 0 {{vdd}}
+vselh sel_hi 0 0
 
 * trim code from the logic
 {code_sources}
+vhalf half 0 pwl({half})
 
-* sampling clock, falling edge at {sample_ns} ns
-vsamp samp_source 0 pwl(0 {{vddq}} {sample_ns}n {{vddq}} {edge_ns}n 0)
+* both channels sample on one clock
+vsamp samp_source 0 pwl({samp})
 rsamp samp_source samp 50
 
-.tran 10p {stop_ns}n
+xafe rail cal_lo cal_hi samp samp sel_rail sel_lo sel_hi t0 t1 t2 t3 t4 half vco_a vco_b
++ vdd vddq 0 bosc_afe
+
+* the rings have a balanced dc point and need a kick to start
+.ic v(xafe.xcore.xva.n1)=0 v(xafe.xcore.xvb.n1)=0
+
 .control
-run
-meas tran period_a trig v(osc_a) val=$&vq/2 rise=1 td={measure_ns}n targ v(osc_a) val=$&vq/2 rise={last} td={measure_ns}n
-meas tran period_b trig v(osc_b) val=$&vq/2 rise=1 td={measure_ns}n targ v(osc_b) val=$&vq/2 rise={last} td={measure_ns}n
-let fa = {periods}/period_a
-let fb = {periods}/period_b
-echo "fa_hz = $&fa"
-echo "fb_hz = $&fb"
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vco_a vco_b
+tran 20p {stop_ns:.1f}n
+wrdata {stem}.data v(vco_a) v(vco_b)
 .endc
 .end
 """
 
 
-def code_sources(code, half):
-    lines = []
-    for bit in range(calibration.CODE_BITS):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"vt{bit} t{bit} 0 {level}")
-    lines.append(f"vth th 0 {'{vdd}' if half else '0'}")
-    return "\n".join(lines)
+@dataclass(frozen=True)
+class Window:
+    level: float
+    half: bool
+    start_ns: float
+    end_ns: float
 
 
-def deck(corner, vin, code, half):
-    sample_ns = SAMPLE_TIME * 1e9
-    measure_ns = sample_ns + 20
+def schedule(points):
+    """Measuring windows for (level, half) points in order, and the PWL corners of cal_lo, half and samp.
+
+    Each point after the first tracks again and samples its level. Corner values are volts for the
+    level, and shares of vdd (half) or vddq (samp).
+    """
+    if not points:
+        raise ValueError("no points to measure")
+    level, half = points[0]
+    if any(other != half for _, other in points):
+        # a half switch turning on kicks the DAC reference, which takes far longer than a run to recover
+        raise ValueError("half must hold through a run")
+    level_pwl, half_pwl, samp_pwl = [(0.0, level)], [(0.0, int(half))], [(0.0, 1)]
+    time = FIRST_SAMPLE_NS
+    samp_pwl += [(time, 1), (time + EDGE_NS, 0)]
+    time += EDGE_NS + SAMPLE_SETTLE_NS
+    windows = []
+    for number, (new_level, _) in enumerate(points):
+        if number:
+            samp_pwl += [(time, 0), (time + EDGE_NS, 1), (time + TRACK_NS, 1), (time + TRACK_NS + EDGE_NS, 0)]
+            level_pwl += [(time, level), (time + EDGE_NS, new_level)]
+            time += TRACK_NS + EDGE_NS + SAMPLE_SETTLE_NS
+        level = new_level
+        windows.append(Window(level, bool(half), time, time + MEASURE_NS))
+        time += MEASURE_NS
+    return windows, {"level": level_pwl, "half": half_pwl, "samp": samp_pwl}
+
+
+def pwl(corners, scale=""):
+    return " ".join(f"{time:.2f}n " + (f"{{{value}*{scale}}}" if scale else f"{value}") for time, value in corners)
+
+
+def code_sources(code):
+    if not 0 <= code < 1 << calibration.CODE_BITS:
+        raise ValueError(f"trim code {code} outside 0 to {(1 << calibration.CODE_BITS) - 1}")
+    return "\n".join(f"vt{bit} t{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(calibration.CODE_BITS))
+
+
+def deck(corner, stem, code, sources, stop_ns):
     return DECK.format(
-        header=corner["SIGNOFF_HEADER"], netlist=corner["SIGNOFF_NETLIST"], vin=vin, code=code, half=int(half),
-        cal_hi=CAL_HI, code_sources=code_sources(code, half), sample_ns=sample_ns, edge_ns=sample_ns + 0.1,
-        measure_ns=measure_ns, stop_ns=measure_ns + 100, last=PERIODS + 1, periods=PERIODS)
+        stem=stem, header=corner["SIGNOFF_HEADER"], netlist=corner["SIGNOFF_NETLIST"], afe=AFE,
+        rail=RAIL, cal_hi=CAL_HI, code_sources=code_sources(code), level=pwl(sources["level"]),
+        half=pwl(sources["half"], "vdd"), samp=pwl(sources["samp"], "vddq"), stop_ns=stop_ns)
+
+
+def read_waveforms(path):
+    """Time and the two down-shifted VCO outputs from ngspice's wrdata file."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"simulation wrote no {path.name}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if number == 1 and words and not words[0][0].isdigit():
+            continue
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise spice.SimulationError(f"{path.name} line {number} is not numbers: {line.strip()!r}") from None
+        if len(row) != 3 or not all(math.isfinite(value) for value in row):
+            raise spice.SimulationError(f"{path.name} line {number} needs time and two finite values: {line.strip()!r}")
+        if rows and row[0] < rows[-1][0]:
+            raise spice.SimulationError(f"{path.name} line {number}: time runs backwards")
+        rows.append(row)
+    if len(rows) < 3:
+        raise spice.SimulationError(f"{path.name} holds {len(rows)} points")
+    return [list(column) for column in zip(*rows)]
+
+
+def rising_crossings(times, values, threshold):
+    """Times at which the waveform rises through the threshold, interpolated between points."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if before < threshold <= after:
+            share = (threshold - before) / (after - before)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def frequency(crossings, start, end):
+    """Mean frequency over the whole periods between start and end."""
+    inside = [time for time in crossings if start <= time <= end]
+    if len(inside) < MIN_PERIODS + 1:
+        raise spice.SimulationError(
+            f"{max(len(inside) - 1, 0)} periods between {start * 1e9:.1f} and {end * 1e9:.1f} ns, fewer than {MIN_PERIODS}")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
 class Sample:
-    """One mismatch sample on transistors; every run reuses the same netlist and seed."""
+    """Both channels of one mismatch sample; every run has the same netlist, so the same draw."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, run=spice.run):
         self.corner = corner
         self.folder = Path(corner["SIGNOFF_DIR"])
-        self.runs = {}
+        self.threshold = float(corner["SIGNOFF_VDD"]) / 2
+        self.run = run
+        self.results = {}
         self.frequency_a = None
+        self.largest_move = 0.0
 
-    def frequencies(self, vin, code, half):
-        key = (vin, code, half)
-        if key not in self.runs:
-            stem = f"offset_v{vin * 1000:.0f}_c{code}_h{int(half)}"
-            figures = spice.run(deck(self.corner, vin, code, half), self.folder, stem, ["fa_hz", "fb_hz"])
-            self.runs[key] = (figures["fa_hz"], figures["fb_hz"])
-            if vin == CAL_LO:
-                self.check_same_a(figures["fa_hz"])
-        return self.runs[key]
+    def simulate(self, code, points):
+        windows, sources = schedule(points)
+        stem = f"offset_c{code}_h{int(points[0][1])}"
+        self.run(deck(self.corner, stem, code, sources, windows[-1].end_ns + 0.5), self.folder, stem, [])
+        times, vco_a, vco_b = read_waveforms(self.folder / f"{stem}.data")
+        rising_a = rising_crossings(times, vco_a, self.threshold)
+        rising_b = rising_crossings(times, vco_b, self.threshold)
+        for number, window in enumerate(windows):
+            start, end = window.start_ns * 1e-9, window.end_ns * 1e-9
+            pair = (frequency(rising_a, start, end), frequency(rising_b, start, end))
+            self.results[code, window.level, window.half] = pair
+            if number == 0:
+                self.check_same_a(pair[0])
 
-    def check_same_a(self, frequency):
-        # channel a never changes between runs, so a moved frequency means a moved mismatch draw
+    def frequencies(self, code, half, level=CAL_LO):
+        if (code, level, half) not in self.results:
+            self.simulate(code, [(level, half)])
+        return self.results[code, level, half]
+
+    def check_same_a(self, frequency_hz):
+        # A moves with B's code by a few 100 ppm through the bias, far less than another mismatch draw
         if self.frequency_a is None:
-            self.frequency_a = frequency
-        elif abs(frequency - self.frequency_a) > 1e-6 * self.frequency_a:
-            raise spice.SimulationError(f"channel A moved between runs: {self.frequency_a} and {frequency} Hz")
+            self.frequency_a = frequency_hz
+        self.largest_move = max(self.largest_move, abs(frequency_hz / self.frequency_a - 1))
+        if self.largest_move > A_DRIFT:
+            raise spice.SimulationError(f"channel A moved between runs: {self.frequency_a:.6e} and {frequency_hz:.6e} Hz")
 
 
-def input_referred(sample, code, half, gain_hz_per_v):
-    frequency_a, frequency_b = sample.frequencies(CAL_LO, code, half)
-    return (frequency_b - frequency_a) / gain_hz_per_v
+def gain(sample):
+    """Mean of both channels' Hz per volt at cal_lo, trim at mid code."""
+    low_a, low_b = sample.frequencies(calibration.CODE_MID, False)
+    high_a, high_b = sample.frequencies(calibration.CODE_MID, False, CAL_LO + GAIN_STEP)
+    slope = 0.5 * ((high_a - low_a) + (high_b - low_b)) / GAIN_STEP
+    if not slope > 0:
+        raise spice.SimulationError(f"channel gain {slope} Hz/V is not positive")
+    return slope
+
+
+def difference(sample, code, half):
+    frequency_a, frequency_b = sample.frequencies(code, half)
+    return frequency_b - frequency_a
+
+
+def input_referred(sample, code, half, slope):
+    return difference(sample, code, half) / slope
+
+
+def measure(sample, seed):
+    """The sequencer's search on one sample; returns the figures by name and the search's conversions."""
+    sample.simulate(calibration.CODE_MID, [(CAL_LO, False), (CAL_LO + GAIN_STEP, False)])
+    slope = gain(sample)
+
+    # B's ring moves A slightly through the shared bias, so B is counted as the difference of one run
+    phases = random.Random(seed)
+    code, trace = calibration.search(
+        lambda: sample.frequency_a,
+        lambda visited, half: sample.frequency_a + difference(sample, visited, half),
+        WINDOW_S, lambda: (phases.random(), phases.random()))
+
+    untrimmed = input_referred(sample, calibration.CODE_MID, False, slope)
+    residual = input_referred(sample, code, True, slope)
+    half_step = residual - input_referred(sample, code, False, slope)
+    figures = {
+        "trim_code": code,
+        "offset_mv": abs(residual) * 1e3,
+        "residual_mv": residual * 1e3,
+        "offset_untrimmed_mv": abs(untrimmed) * 1e3,
+        "untrimmed_signed_mv": untrimmed * 1e3,
+        "half_step_mv": half_step * 1e3,
+        "kvco_mhz_per_v": slope / 1e6,
+        "f_a_mhz": sample.frequency_a / 1e6,
+        "a_moved_ppm": sample.largest_move * 1e6,
+    }
+    return figures, trace
 
 
 def main():
     corner = spice.environment()
     seed = int(corner["SIGNOFF_SEED"] or 1)
     spice.write_spiceinit(corner["SIGNOFF_DIR"])
-    sample = Sample(corner)
 
-    # gain of each channel at cal_lo
-    low_a, low_b = sample.frequencies(CAL_LO, calibration.CODE_MID, False)
-    high_a, high_b = sample.frequencies(CAL_LO + GAIN_STEP, calibration.CODE_MID, False)
-    gain = 0.5 * ((high_a - low_a) + (high_b - low_b)) / GAIN_STEP
-    if gain <= 0:
-        raise spice.SimulationError(f"channel gain {gain} Hz/V is not positive")
-
-    # the sequencer's search at 4 us
-    phases = random.Random(seed)
-    code, trace = calibration.search(
-        lambda: sample.frequencies(CAL_LO, calibration.CODE_MID, False)[0],
-        lambda code, half: sample.frequencies(CAL_LO, code, half)[1],
-        WINDOW_S, lambda: (phases.random(), phases.random()))
-
-    untrimmed = input_referred(sample, calibration.CODE_MID, False, gain)
-    residual = input_referred(sample, code, True, gain)
+    figures, trace = measure(Sample(corner), seed)
     for number, (visited, count_a, count_b) in enumerate(trace, 1):
         print(f"conversion {number}: code {visited:2d} count_a {count_a} count_b {count_b}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
-    print(f"trim_code = {code}")
-    print(f"offset_untrimmed_mv = {abs(untrimmed) * 1e3:.3f}")
-    print(f"untrimmed_signed_mv = {untrimmed * 1e3:.3f}")
-    print(f"residual_mv = {residual * 1e3:.3f}")
-    print(f"offset_mv = {abs(residual) * 1e3:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
 
 

@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -54,6 +55,11 @@ def parse_figures(text, names):
     return found
 
 
+def find_failures(text):
+    """Lines of an ngspice log that void its results."""
+    return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+
+
 def run(deck_text, folder, stem, names):
     """Write and run one deck in folder; return its named figures."""
     folder = Path(folder)
@@ -64,7 +70,7 @@ def run(deck_text, folder, stem, names):
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if line.lower().startswith("error"):
-            raise SimulationError(f"ngspice reported {line.strip()!r} on {deck}; see {log}")
+    failures = find_failures(result.stdout + result.stderr)
+    if failures:
+        raise SimulationError(f"ngspice reported {failures[0]!r} on {deck}; see {log}")
     return parse_figures(result.stdout, names)

@@ -23,3 +23,14 @@ def test_environment_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.environment()
+
+
+@pytest.mark.parametrize("line", ["Error: measure  period_a  trig(TARG) : out of interval",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+                                  "ngspice.c: simulation(s) aborted"])
+def test_failure_lines_are_found(line):
+    assert spice.find_failures(f"Circuit: offset\n{line}\nNote: done\n") == [line]
+
+
+def test_clean_log_has_no_failures():
+    assert spice.find_failures("Warning: singular matrix recovered\nfa_hz = 3e8\n") == []

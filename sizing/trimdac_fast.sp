@@ -1,0 +1,8 @@
+* trim dac sizing at fast_hot
+.lib cornerMOShv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.temp 105
+.param vdd=1.32 vddq=3.465
+.include trimdac_sweep.sp
+.end

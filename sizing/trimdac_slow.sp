@@ -1,0 +1,8 @@
+* trim dac sizing at slow_cold
+.lib cornerMOShv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
+.temp -20
+.param vdd=1.08 vddq=3.135
+.include trimdac_sweep.sp
+.end

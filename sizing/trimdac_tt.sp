@@ -1,0 +1,8 @@
+* trim dac sizing at tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2 vddq=3.3
+.include trimdac_sweep.sp
+.end

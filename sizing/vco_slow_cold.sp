@@ -1,0 +1,6 @@
+* slow_cold corner for the vco sizing decks
+.lib cornerMOShv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
+.temp -20
+.param vdd=1.08 vddq=3.135

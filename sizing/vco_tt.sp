@@ -1,0 +1,6 @@
+* tt corner for the vco sizing decks
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2 vddq=3.3

@@ -1,0 +1,180 @@
+from pathlib import Path
+
+import pytest
+
+from model import calibration, offset, spice
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+FREQUENCY_A = 250e6
+GAIN_HZ_PER_V = 250e6
+STEP_V = 2.5e-3
+
+
+def pulse_train(frequency_hz, duty, periods, rise_s=20e-12, points_per_edge=4):
+    """Trapezoid pulses from 0 to vdd; each rise starts at a whole period."""
+    period = 1 / frequency_hz
+    times, values = [], []
+    for number in range(periods):
+        start = number * period
+        for share in [index / points_per_edge for index in range(points_per_edge + 1)]:
+            times.append(start + share * rise_s)
+            values.append(share * VDD)
+        for share in [index / points_per_edge for index in range(points_per_edge + 1)]:
+            times.append(start + duty * period + share * rise_s)
+            values.append((1 - share) * VDD)
+    return times, values
+
+
+def test_rising_crossings_fall_mid_edge():
+    times, values = pulse_train(250e6, 0.3, 4)
+    found = offset.rising_crossings(times, values, VDD / 2)
+    assert found == pytest.approx([number * 4e-9 + 10e-12 for number in range(4)], abs=1e-15)
+
+
+def test_frequency_counts_whole_periods_in_window():
+    times, values = pulse_train(250e6, 0.5, 20)
+    crossings = offset.rising_crossings(times, values, VDD / 2)
+    assert offset.frequency(crossings, 3e-9, 61e-9) == pytest.approx(250e6, rel=1e-9)
+
+
+def test_frequency_fails_with_too_few_periods():
+    times, values = pulse_train(250e6, 0.5, 20)
+    crossings = offset.rising_crossings(times, values, VDD / 2)
+    with pytest.raises(spice.SimulationError):
+        offset.frequency(crossings, 0, offset.MIN_PERIODS * 4e-9 - 1e-9)
+
+
+def test_waveform_file_is_read_by_column():
+    times, vco_a, vco_b = offset.read_waveforms(CASES / "offset_waveforms.data")
+    assert times[2] == pytest.approx(1.2e-9)
+    assert (vco_a[2], vco_b[2]) == (1.2, 0.0)
+
+
+@pytest.mark.parametrize("name", ["offset_garbled.data", "offset_short_row.data", "offset_backwards.data", "absent.data"])
+def test_bad_waveform_file_fails(name):
+    with pytest.raises(spice.SimulationError):
+        offset.read_waveforms(CASES / name)
+
+
+def test_schedule_samples_again_for_a_new_level():
+    windows, sources = offset.schedule([(offset.CAL_LO, False), (offset.CAL_LO + offset.GAIN_STEP, False)])
+    first = offset.FIRST_SAMPLE_NS + offset.EDGE_NS + offset.SAMPLE_SETTLE_NS
+    second = first + offset.MEASURE_NS + offset.TRACK_NS + offset.EDGE_NS + offset.SAMPLE_SETTLE_NS
+    assert [window.start_ns for window in windows] == pytest.approx([first, second])
+    assert [window.end_ns - window.start_ns for window in windows] == pytest.approx([offset.MEASURE_NS] * 2)
+    assert [value for _, value in sources["samp"]] == [1, 1, 0, 0, 1, 1, 0]
+    assert sources["level"][-1][1] == offset.CAL_LO + offset.GAIN_STEP
+
+
+def test_schedule_holds_half_from_the_start():
+    windows, sources = offset.schedule([(offset.CAL_LO, True)])
+    assert windows[0].half
+    assert sources["half"] == [(0.0, 1)]
+
+
+def test_schedule_rejects_a_half_change():
+    with pytest.raises(ValueError):
+        offset.schedule([(offset.CAL_LO, False), (offset.CAL_LO, True)])
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_outside_range_fails(code):
+    with pytest.raises(ValueError):
+        offset.code_sources(code)
+
+
+def test_code_bits_reach_their_pins():
+    lines = offset.code_sources(0b10010).splitlines()
+    assert lines == ["vt0 t0 0 0", "vt1 t1 0 {vdd}", "vt2 t2 0 0", "vt3 t3 0 0", "vt4 t4 0 {vdd}"]
+
+
+def corner(folder):
+    return {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": str(folder),
+            "SIGNOFF_VDD": str(VDD)}
+
+
+def writing_run(frequency_a, frequency_b):
+    """Stands for ngspice: writes both channels as pulse trains over the whole run."""
+
+    def run(deck_text, folder, stem, names):
+        stop = float(deck_text.split("\ntran 20p ")[1].split("n")[0]) * 1e-9
+        columns = [pulse_train(frequency, 0.5, int(stop * frequency) + 1) for frequency in (frequency_a, frequency_b)]
+        times = sorted(set(columns[0][0]) | set(columns[1][0]))
+        rows = [" time v(vco_a) v(vco_b)"]
+        for time in times:
+            rows.append(" ".join(f"{value:.12e}" for value in [time, *(level(time, column) for column in columns)]))
+        Path(folder, f"{stem}.data").write_text("\n".join(rows) + "\n")
+        return {}
+
+    return run
+
+
+def level(time, column):
+    times, values = column
+    for index in range(1, len(times)):
+        if times[index - 1] <= time <= times[index]:
+            if times[index] == times[index - 1]:
+                return values[index]
+            share = (time - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def test_sample_keeps_the_channels_apart(tmp_path):
+    sample = offset.Sample(corner(tmp_path), writing_run(250e6, 262e6))
+    frequency_a, frequency_b = sample.frequencies(calibration.CODE_MID, False)
+    assert frequency_a == pytest.approx(250e6, rel=1e-6)
+    assert frequency_b == pytest.approx(262e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("moved", [1 + 3e-3, 1 - 3e-3])
+def test_moved_channel_a_fails(moved):
+    sample = offset.Sample(corner("."))
+    sample.check_same_a(FREQUENCY_A)
+    with pytest.raises(spice.SimulationError):
+        sample.check_same_a(FREQUENCY_A * moved)
+
+
+class LinearSample:
+    """Channel B reaches A at the code match; both channels move with the level at the same gain."""
+
+    def __init__(self, match):
+        self.match = match
+        self.frequency_a = None
+        self.largest_move = 0.0
+
+    def simulate(self, code, points):
+        self.frequency_a = FREQUENCY_A
+
+    def frequencies(self, code, half, level=offset.CAL_LO):
+        frequency_a = FREQUENCY_A + GAIN_HZ_PER_V * (level - offset.CAL_LO)
+        return frequency_a, frequency_a + GAIN_HZ_PER_V * STEP_V * (code + 0.5 * half - self.match)
+
+
+@pytest.mark.parametrize("match, code", [(9.3, 9), (22.6, 22)])
+def test_search_rounds_and_keeps_the_sign(match, code):
+    figures, trace = offset.measure(LinearSample(match), 3)
+    residual_steps = code + 0.5 - match
+    assert figures["trim_code"] == code
+    assert figures["residual_mv"] == pytest.approx(residual_steps * STEP_V * 1e3, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(abs(figures["residual_mv"]))
+    assert figures["untrimmed_signed_mv"] == pytest.approx((16 - match) * STEP_V * 1e3, rel=1e-6)
+    assert figures["half_step_mv"] == pytest.approx(STEP_V / 2 * 1e3, rel=1e-6)
+    assert figures["kvco_mhz_per_v"] == pytest.approx(GAIN_HZ_PER_V / 1e6, rel=1e-6)
+    assert trace[0][0] == calibration.CODE_MID
+
+
+def test_falling_gain_fails():
+    sample = LinearSample(16)
+    sample.frequencies = lambda code, half, level=offset.CAL_LO: (FREQUENCY_A - 1e6 * (level - offset.CAL_LO),) * 2
+    with pytest.raises(spice.SimulationError):
+        offset.gain(sample)
+
+
+def test_small_move_of_channel_a_is_recorded():
+    sample = offset.Sample(corner("."))
+    sample.check_same_a(FREQUENCY_A)
+    sample.check_same_a(FREQUENCY_A * (1 - 4e-4))
+    sample.check_same_a(FREQUENCY_A * (1 + 1e-4))
+    assert sample.largest_move == pytest.approx(4e-4)
