@@ -1,37 +1,36 @@
 hold droop, pedestal and rail feedthrough of both channels
-.param vstart=1.2 vend=1.2
-.csparam vq={vddq}
+.param rail_start=1.32 rail_stop=1.08 level_b=1.32
 
-* rail, moves 20 ns after the sampling edge
-vsrc src 0 pwl(0 {vstart} 40n {vstart} 41n {vend})
+* channel A on the rail, which falls 5 ns after the sampling edge
+vsrc src 0 pwl(0 {rail_start} 10n {rail_start} 11n {rail_stop})
 rsrc src rail 5
-vcallo cal_lo 0 1.12
+
+* channel B on cal_lo, held still at the same level
+vcallo callo 0 {level_b}
+rcallo callo cal_lo 5
 vcalhi cal_hi 0 1.28
 vdd vdd 0 {vdd}
 vq vddq 0 {vddq}
-vselr selr 0 {vdd}
-vsell sell 0 0
-vselh selh 0 0
+vsel sel 0 {vdd}
 
-* sample clocks fall at 20 ns with 100 ps edges
-vsampa sampsrc_a 0 pwl(0 {vddq} 20n {vddq} 20.1n 0)
+* sample clocks fall at 5 ns with 100 ps edges
+vsampa sampsrc_a 0 pwl(0 {vddq} 5n {vddq} 5.1n 0)
 rsampa sampsrc_a samp_a 50
-vsampb sampsrc_b 0 pwl(0 {vddq} 20n {vddq} 20.1n 0)
+vsampb sampsrc_b 0 pwl(0 {vddq} 5n {vddq} 5.1n 0)
 rsampb sampsrc_b samp_b 50
 
-xlsr selr sel_rail sel_rail_b vdd vddq 0 bosc_levelup
-xlsl sell sel_lo sel_lo_b vdd vddq 0 bosc_levelup
-xlsh selh sel_hi sel_hi_b vdd vddq 0 bosc_levelup
+* one level shifter gives both the on and the off select levels
+xls sel sel_on sel_off vdd vddq 0 bosc_levelup
 
-* one mux per channel
-xmuxa rail cal_lo cal_hi sel_rail sel_rail_b sel_lo sel_lo_b sel_hi sel_hi_b in_a vddq 0 bosc_mux
-xmuxb rail cal_lo cal_hi sel_rail sel_rail_b sel_lo sel_lo_b sel_hi sel_hi_b in_b vddq 0 bosc_mux
+xmuxa rail cal_lo cal_hi sel_on sel_off sel_off sel_on sel_off sel_on in_a vddq 0 bosc_mux
+xmuxb rail cal_lo cal_hi sel_off sel_on sel_on sel_off sel_off sel_on in_b vddq 0 bosc_mux
 xdut in_a in_b samp_a samp_b hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b vbp vddq 0 bosc_core
 xfola hold_a vctl_a vbp vddq 0 bosc_follower
 xfolb hold_b vctl_b vbp vddq 0 bosc_follower
 xbias vbp vbn vddq 0 bosc_bias
 
 xwrail rail 0 cparasitic c=30f
+xwcal cal_lo 0 cparasitic c=30f
 xwina in_a 0 cparasitic c=10f
 xwinb in_b 0 cparasitic c=10f
 xwvca vctl_a 0 cparasitic c=10f
@@ -39,47 +38,68 @@ xwvcb vctl_b 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save hold_a hold_b in_a
-let droop = vector(7)
-let pedestal = vector(7)
-let pedestal_diff = vector(7)
-let feed = vector(7)
-let index = 0
-let ends = vector(7)
-compose ends values 1.08 1.20 1.32 0.98 1.10 1.22 1.08
-foreach start 1.08 1.20 1.32 1.08 1.20 1.32 1.32
-  let stop = ends[index]
-  alterparam vstart = $start
-  alterparam vend = $&stop
+save hold_a hold_b in_a in_b
+
+* runs: full-range fall, 100 mV fall, both channels still at 1.08 V
+* figures start at 1e6 so that a failed measure fails its row
+compose starts values 1.32 1.20 1.08
+compose stops values 1.08 1.10 1.08
+let droop = 1e6 + 0*vector(6)
+let pedestal = 1e6 + 0*vector(6)
+let pedestal_diff = 1e6 + 0*vector(3)
+let forward_full_fall_mv = 1e6
+let feedthrough_pct = 1e6
+let run = 0
+let slot = 0
+while run < 3
+  let start = starts[run]
+  let stop = stops[run]
+  alterparam rail_start = $&start
+  alterparam rail_stop = $&stop
+  alterparam level_b = $&start
   reset
-  tran 0.1n 1070n 0 0.5n
-  meas tran held find v(hold_a) at=30n
-  meas tran heldb find v(hold_b) at=30n
-  meas tran level find v(in_a) at=19n
-  meas tran settled find v(hold_a) at=60n
-  meas tran final find v(hold_a) at=1060n
-  meas tran infinal find v(in_a) at=60n
-  let pedestal[index] = abs(held - level)*1000
-  let pedestal_diff[index] = abs(held - heldb)*1000
-  let droop[index] = abs(final - settled)*1000
-  if abs(infinal - level) > 0.05
-    let feed[index] = 100*abs(settled - held)/abs(infinal - level)
+  tran 50p 1015n 0 50p
+
+  * droop over 1 us from 10 ns after sampling, past the fall and its capacitive step
+  meas tran level_a$&run find v(in_a) at=4.9n
+  meas tran level_b$&run find v(in_b) at=4.9n
+  meas tran held_a$&run find v(hold_a) at=9.9n
+  meas tran held_b$&run find v(hold_b) at=9.9n
+  meas tran moved_a$&run find v(in_a) at=15n
+  meas tran begin_a$&run find v(hold_a) at=15n
+  meas tran begin_b$&run find v(hold_b) at=15n
+  meas tran end_a$&run find v(hold_a) at=1015n
+  meas tran end_b$&run find v(hold_b) at=1015n
+
+  let pedestal[slot] = 1000*(held_a$&run - level_a$&run)
+  let droop[slot] = 1000*abs(end_a$&run - begin_a$&run)
+  let slot = slot + 1
+  let pedestal[slot] = 1000*(held_b$&run - level_b$&run)
+  let droop[slot] = 1000*abs(end_b$&run - begin_b$&run)
+  let slot = slot + 1
+  let pedestal_diff[run] = 1000*abs(held_a$&run - held_b$&run - level_a$&run + level_b$&run)
+  if run eq 0
+    let forward_full_fall_mv = 1000*(begin_a$&run - moved_a$&run)
   end
-  let index = index + 1
+  if run eq 1
+    let feedthrough_pct = 100*(begin_a$&run - held_a$&run)/(moved_a$&run - level_a$&run)
+  end
+  let run = run + 1
 end
-let droop_mv = vecmax(droop[0,5])
-let droop_full = droop[6]
-let droop_all = vecmax(droop)
-let droop_fall = vecmax(droop[3,5])
-let pedestal_mv = vecmax(pedestal)
+
+let droop_mv = vecmax(droop)
+let droop_still_mv = max(droop[1], max(droop[3], vecmax(droop[4,5])))
+let droop_rail_fall_mv = droop[2]
+let droop_rail_full_fall_mv = droop[0]
+let pedestal_mv = vecmax(abs(pedestal))
 let pedestal_diff_mv = vecmax(pedestal_diff)
-let feedthrough_pct = vecmax(feed)
-echo "droop_mv = $&droop_all"
-echo "droop_still_mv = $&droop_mv"
-echo "droop_rail_fall_mv = $&droop_fall"
-echo "droop_rail_full_fall_mv = $&droop_full"
+echo "droop_mv = $&droop_mv"
+echo "droop_still_mv = $&droop_still_mv"
+echo "droop_rail_fall_mv = $&droop_rail_fall_mv"
+echo "droop_rail_full_fall_mv = $&droop_rail_full_fall_mv"
 echo "pedestal_mv = $&pedestal_mv"
 echo "pedestal_diff_mv = $&pedestal_diff_mv"
 echo "feedthrough_pct = $&feedthrough_pct"
+echo "forward_full_fall_mv = $&forward_full_fall_mv"
 .endc
 .end

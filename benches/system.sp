@@ -106,6 +106,9 @@ xbt1 t1 l_t1 vdd 0 sg13g2_buf_1
 xbt0 t0 l_t0 vdd 0 sg13g2_buf_1
 xbhalf half l_half vdd 0 sg13g2_buf_1
 
+* An odd ring has a metastable operating point, so one node of each ring is started low.
+.ic v(xafe.xcore.xva.n1)=0 v(xafe.xcore.xvb.n1)=0
+
 .options interp
 
 .control

@@ -5,15 +5,15 @@
 * is higher (rail at 1.32 V against cal_lo at 1.12 V).
 
 * rail
-xnr out sel_rail rail vss sg13_hv_nmos w=36u l=0.6u ng=4 ; 84 ohm at 1.08 v, 113 ohm at 1.32 v, slow_cold (mux_switch)
+xnr out sel_rail rail vss sg13_hv_nmos w=48u l=0.6u ng=4 ; 63 ohm at 1.08 v, 86 ohm at 1.32 v, slow_cold (mux_switch), 36u loses 3 % of bandwidth (sampler_tracking)
 xpr out sel_rail_b rail vddq sg13_hv_pmos w=2u l=0.5u ng=1 ; off under 2 v body bias, kept small for node load
 
 * cal_lo
-xnl out sel_lo cal_lo vss sg13_hv_nmos w=36u l=0.6u ng=4 ; same as rail so calibration sees the rail path
+xnl out sel_lo cal_lo vss sg13_hv_nmos w=48u l=0.6u ng=4 ; same as rail so calibration sees the rail path
 xpl out sel_lo_b cal_lo vddq sg13_hv_pmos w=2u l=0.5u ng=1 ; as rail pmos
 
 * cal_hi
-xnh out sel_hi cal_hi vss sg13_hv_nmos w=36u l=0.6u ng=4 ; same as rail
+xnh out sel_hi cal_hi vss sg13_hv_nmos w=48u l=0.6u ng=4 ; same as rail
 xph out sel_hi_b cal_hi vddq sg13_hv_pmos w=2u l=0.5u ng=1 ; as rail pmos
 
 .ends

@@ -20,7 +20,7 @@ xp out2 gate2 in2 well sg13_hv_pmos w=4u l=0.5u ng=2
 .control
 set num_threads=1
 foreach v 1.08 1.32
-  foreach w 10u 20u 30u 40u 50u
+  foreach w 10u 20u 30u 40u 48u 50u
     alterparam vin=$v
     alterparam wn=$w
     reset
