@@ -109,7 +109,9 @@ xbhalf half l_half vdd 0 sg13g2_buf_1
 * An odd ring has a metastable operating point, so one node of each ring is started low.
 .ic v(xafe.xcore.xva.n1)=0 v(xafe.xcore.xvb.n1)=0
 
-.options interp
+* Both rings share every time step, so the count difference is the figure that matters.
+* reltol 1e-3 gives the same counts as 1e-4 on the first conversion at tt and halves the run time.
+.options interp reltol=1e-3
 
 .control
 set num_threads=1

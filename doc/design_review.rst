@@ -55,5 +55,5 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - R2
      - fast_hot, a channel samples 1.32 V and the rail then falls to 1.08 V for the whole 1 us hold. The switch's well follows the rail, so the hold-side junction is forward-biased by up to 0.29 V.
      - high
-     - See the droop bench result in the results table.
-     - droop bench (droop_rail_full_fall_mv, included in droop_mv)
+     - The dummy was resized so that the pedestal is negative at fast_hot (about -31 to -40 mV), which keeps the hold-side junction at 184 mV of forward bias after the full fall. droop_mv now takes the worst of the still rail and the 1.32 to 1.08 V fall, measured after the capacitive step. The droop bench gives 0.523 mV at fast_hot on the schematic.
+     - droop bench (droop_mv, droop_rail_full_fall_mv, forward_full_fall_mv) at every corner

@@ -1,14 +1,19 @@
 TRIMDAC_RUN := build/sizing/trimdac
+TRIMDAC_CELLS := bosc_bias bosc_follower bosc_vco bosc_trimdac
 
-.PHONY: trimdac-sizing
+.PHONY: trimdac-sizing trimdac-settling
 
-trimdac-sizing:
-	@mkdir -p $(TRIMDAC_RUN)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(TRIMDAC_RUN)/
-	cp sizing/trimdac_sweep.sp sizing/trimdac_tt.sp sizing/trimdac_slow.sp sizing/trimdac_fast.sp $(TRIMDAC_RUN)/
-	cp cells/bosc_bias.spice cells/bosc_follower.spice cells/bosc_vco.spice cells/bosc_trimdac.spice $(TRIMDAC_RUN)/
-	cd $(TRIMDAC_RUN) && for corner in tt slow fast; do \
-	    PDK=ihp-sg13g2 ngspice -b trimdac_$$corner.sp > trimdac_$$corner.log 2>&1 || { tail -n 20 trimdac_$$corner.log; exit 1; }; \
-	    ! grep -q -i -E '^ *error|no such vector' trimdac_$$corner.log || { grep -i -E '^ *error|no such vector' trimdac_$$corner.log; exit 1; }; \
-	    echo "$$corner"; grep '^[a-z_0-9]* = [-0-9]' trimdac_$$corner.log || exit 1; \
+trimdac-sizing: TRIMDAC_DECK := trimdac_sweep
+trimdac-settling: TRIMDAC_DECK := trimdac_settling
+
+trimdac-sizing trimdac-settling:
+	@for corner in tt slow fast; do \
+	    mkdir -p $(TRIMDAC_RUN)/$$corner; \
+	    cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(TRIMDAC_RUN)/$$corner/; \
+	    cp $(patsubst %,cells/%.spice,$(TRIMDAC_CELLS)) sizing/$(TRIMDAC_DECK).sp $(TRIMDAC_RUN)/$$corner/; \
+	    cp sizing/trimdac_$$corner.sp $(TRIMDAC_RUN)/$$corner/corner.sp; \
+	    log=$(TRIMDAC_RUN)/$$corner/$(TRIMDAC_DECK).log; \
+	    ( cd $(TRIMDAC_RUN)/$$corner && PDK=ihp-sg13g2 ngspice -b $(TRIMDAC_DECK).sp > $(TRIMDAC_DECK).log 2>&1 ) || { tail -n 20 $$log; exit 1; }; \
+	    ! grep -q -i -E '^ *error|no such vector|failed' $$log || { grep -i -E '^ *error|no such vector|failed' $$log | head -n 5; exit 1; }; \
+	    echo "$$corner"; grep '^[a-z_0-9 ]* = [-0-9]' $$log || exit 1; \
 	done

@@ -1,4 +1,5 @@
-* trim dac sweep body, included by trimdac_tt.sp, trimdac_slow.sp and trimdac_fast.sp
+* trim dac static sweep
+.include corner.sp
 .include bosc_bias.spice
 .include bosc_follower.spice
 .include bosc_vco.spice
@@ -65,3 +66,4 @@ echo "dnl_steps = $&dnl_steps"
 echo "half_steps = $&half_steps"
 echo "code16_steps = $&code16_steps"
 .endc
+.end

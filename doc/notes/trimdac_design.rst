@@ -2,18 +2,27 @@ Trim DAC
 ========
 
 bosc_trimdac is an offset-binary 5-bit current DAC on channel B's VCO diode node
-(itrim_b). Binary-weighted NMOS sinks, built from repeated unit instances, pull code
-x Iu from iout. Each bit has its own NMOS switch between the sources of its units
-and vss, and the switch gates take the 1.08 to 1.32 V code directly. Four PMOS
-copies on vbp source a fixed 16 Iu into iout, so code 16 adds nothing. half adds a
-stack of two units in series, which sinks half a step. More code gives more diode
-current and a faster channel B.
+(itrim_b). Binary-weighted NMOS sinks, built from repeated 1u/16u unit instances,
+pull code x Iu from iout. Each bit has its own NMOS switch between the sources of
+its units and vss, and the switch gates take the 1.08 to 1.32 V code directly.
+Four PMOS fingers on vbp source a fixed 16 Iu into iout, so code 16 adds nothing.
+half adds one 1u/32u device on its own switch, which sinks half a step. More code
+gives more diode current and a faster channel B.
 
-The reference is one more copy of the source PMOS feeding four diode-connected
-units, so Iu is a quarter of one PMOS copy. The PMOS length lref, a parameter at
-the top of the cell, is the single ratio that sets Iu. Iu must be worth 2.5 mV at
-the hold node, which is Iu = 2.5 mV x dI_itrim/dV_hold of the VCO in cells/.
-vbn is not used by this topology.
+Every PMOS in the cell is built from 0.5 um fingers of length lref, a parameter at
+the top of the cell, so lref alone sets Iu. The reference PMOS has 64 fingers and
+feeds a short 32u/2u diode at about 25 uA, which gives the unit gates (node ref) a
+low impedance. The diode's width is chosen so that a unit carries a quarter of one
+finger's current at tt. Iu must be worth 2.5 mV at the hold node, which is
+Iu = 2.5 mV x dI_itrim/dV_hold of the VCO in cells/.
+
+Each bit also has a PMOS clamp from its source node to vbn, driven by the same
+code bit. When the bit is low the clamp pulls the units' sources up to vbn (about
+1.05 V at tt), which is above ref, so the units turn off within a few ns instead
+of charging their own sources for hundreds of ns. When the bit is high the clamp
+gate is above vbn and the clamp is off. vbn is used by nothing else, and a
+1.9 pF cap_cmim inside the cell holds it while a bit's sources are pulled up.
+Failures and the reasons for this topology are given in trimdac_settling.rst.
 
 Ports
 -----
@@ -24,47 +33,56 @@ Port         Level     Function
 t0 to t4     vdd       trim code, t4 is the most significant bit
 half         vdd       adds half a step
 iout         about 2 V channel B's itrim node
-vbp          bias      gate of the reference and source PMOS
-vbn          bias      not connected
+vbp          bias      gate of every PMOS
+vbn          bias      rail of the source clamps
 vddq, vss    supplies
 ============ ========= ===========================================
 
-Sizing results
+The cell draws about 27 uA from vddq, nearly all of it in the reference branch.
+
+Static results
 --------------
 
 `make trimdac-sizing` runs sizing/trimdac_sweep.sp on the schematic at the three
 corners. It finds the itrim current worth one volt at hold from bosc_follower and
 bosc_vco at cal_lo (DC operating points, with a test current at itrim), then holds
 iout at that itrim level and sweeps the code with half low and high. The table
-gives the run with lref = 13u and the VCO of cells/ at the time of the run.
+gives the run with lref = 13.4u and the VCO of cells/ at the time of the run.
 
 =================== ======= ========= ========
 Figure              tt      slow_cold fast_hot
 =================== ======= ========= ========
 dI_itrim/dV_hold    39.2    36.3      41.9     uA/V
-Iu                  101     87.5      114      nA
-step at hold        2.57    2.41      2.71     mV
-range at hold       +-39.9  +-37.3    +-42.1   mV
-DNL                 0.0003  0.001     0.0006   step
-half                0.508   0.509     0.506    step
-code 16 left over   0.09    0.05      0.12     step
+Iu target           98.1    90.8      104.7    nA
+Iu                  98.3    81.2      117.1    nA
+step at hold        2.51    2.24      2.80     mV
+range at hold       +-38.9  +-34.7    +-43.4   mV
+DNL                 0.0003  0.001     0.0005   step
+half                0.497   0.494     0.500    step
+code 16 left over   0.16    -0.66     1.05     step
 =================== ======= ========= ========
 
 Every corner meets the step and range budgets (2.5 mV and +-39 mV within 20 %)
-and the DNL budget (0.5 step). The sweep is systematic only. Unit mismatch is seen
-in the offset bench.
+and the DNL budget (0.5 step). The short diode does not track the long units
+exactly over the corners, which moves Iu by -8 % and +12 % against the target and
+leaves up to a step at code 16.
 
-Reference settling
-------------------
+Unit mismatch was estimated by hand with the same sweep and the kit's mismatch
+libraries (mos_tt_mismatch, mos_ss_mismatch), seeds 1 to 20 set by rndseed.
+The largest DNL was 0.17 step at tt and 0.22 step at slow_cold, and the step
+stayed within 2.46 to 2.55 mV at tt. This run is not part of a make target.
 
-The reference node carries the gates of 37 long units on four diodes at about
-100 nA each, so it settles slowly. When a switch turns on, the source node of its
-units falls from where it floated while off, and the gate-source capacitance
-kicks the reference. In a hand run of the offset deck at tt, half was raised
-during hold, and channel B rose briefly and then drifted about one step below its
-level with half low over the next 35 ns instead of settling half a step above it.
-The offset bench therefore sets the code and half before each run starts. A code
-change between conversions will show the same error, which the 200 ns windows of
-the calibration in the system bench cannot absorb. Shorter units with the sink
-gates on a lower-impedance bias are the next step, and their mismatch must then be
-checked against the DNL budget.
+Settling results
+----------------
+
+`make trimdac-settling` runs sizing/trimdac_settling.sp on the schematic at the
+three corners. iout feeds a bosc_vco whose vctl comes from bosc_follower with
+1.20 V at its input (2.24 V at tt), with vbp from bosc_bias, so iout sits at the
+itrim level of a running ring. The code changes every 200 ns with 0.2 ns edges
+through 16, 15, 16, 16 with half, 24, 20, 18 with half, 18, 31, 0, 31 and 16.
+Each final value is the operating point at that code. The sink current is
+averaged over two ring periods around 50 ns after the edge (error_50ns_steps),
+and the largest error of such windows from 50 to 150 ns is worst_after_steps.
+The budget is 0.1 step from 50 ns on.
+
+SETTLING_TABLE
