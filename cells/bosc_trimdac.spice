@@ -1,16 +1,16 @@
 * bosc_trimdac
 .subckt bosc_trimdac t0 t1 t2 t3 t4 half iout vbp vbn vddq vss
 * Every pmos here is built from 0.5 um fingers at lref on vbp, so lref alone sets Iu and
-* four fingers source 16 units. lref 13.45u gives IU_NA na against a target of 98.1 na at tt
+* four fingers source 16 units. lref 13.45u gives 98.1 na against a target of 98.1 na at tt
 * (trimdac-sizing, schematic).
 .param lref=13.45u
 
 * reference
-xpr ref vbp vddq vddq sg13_hv_pmos w=48u l={lref} ng=96 ; 38 ua, REF_COMMENT
-xd ref ref vss vss sg13_hv_nmos w=48u l=2u ng=8 ; short so its gate adds little to ref, width puts code 16 within 0.16 step of the source at tt
+xpr ref vbp vddq vddq sg13_hv_pmos w=48u l={lref} ng=96 ; 38 ua, worst 0.09 step from 50 ns on at slow_cold where 64 fingers left 0.26 (trimdac-settling)
+xd ref ref vss vss sg13_hv_nmos w=48u l=2u ng=8 ; short so its gate adds little to ref, width puts code 16 within 0.18 step of the source at tt
 
 * clamp rail
-xcn vbn vss cap_cmim w=36u l=36u ; 1.9 pf holds vbn while a bit's sources are pulled up, msb change 0.05 step at 50 ns without it, 0.005 with it
+xcn vbn vss cap_cmim w=36u l=36u ; 1.9 pf holds vbn while a bit's sources are pulled up, msb change 0.05 step off at 50 ns without it, 0.005 with it (hand runs at tt)
 
 * fixed source
 xps1 iout vbp vddq vddq sg13_hv_pmos w=0.5u l={lref} ng=1 ; one finger of xpr
@@ -19,7 +19,7 @@ xps3 iout vbp vddq vddq sg13_hv_pmos w=0.5u l={lref} ng=1 ; as xps1
 xps4 iout vbp vddq vddq sg13_hv_pmos w=0.5u l={lref} ng=1 ; as xps1
 
 * bit 0
-xs0_1 iout ref s0 vss sg13_hv_nmos w=1u l=16u ng=1 ; 16 um2, dnl 0.22 step worst of 20 mismatch samples at slow_cold
+xs0_1 iout ref s0 vss sg13_hv_nmos w=1u l=16u ng=1 ; 16 um2, dnl 0.23 step worst of 20 mismatch samples at slow_cold (hand run)
 xw0 s0 t0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; 1u a unit keeps the drop equal in every bit, dnl 0.001 step at slow_cold
 xc0 s0 t0 vbn vbn sg13_hv_pmos w=1u l=0.45u ng=1 ; pulls the off sources to vbn within a few ns, 1u a unit like the switch
 

@@ -10,8 +10,8 @@ half adds one 1u/32u device on its own switch, which sinks half a step. More cod
 gives more diode current and a faster channel B.
 
 Every PMOS in the cell is built from 0.5 um fingers of length lref, a parameter at
-the top of the cell, so lref alone sets Iu. The reference PMOS has 64 fingers and
-feeds a short 32u/2u diode at about 25 uA, which gives the unit gates (node ref) a
+the top of the cell, so lref alone sets Iu. The reference PMOS has 96 fingers and
+feeds a short 48u/2u diode at about 38 uA, which gives the unit gates (node ref) a
 low impedance. The diode's width is chosen so that a unit carries a quarter of one
 finger's current at tt. Iu must be worth 2.5 mV at the hold node, which is
 Iu = 2.5 mV x dI_itrim/dV_hold of the VCO in cells/.
@@ -20,8 +20,9 @@ Each bit also has a PMOS clamp from its source node to vbn, driven by the same
 code bit. When the bit is low the clamp pulls the units' sources up to vbn (about
 1.05 V at tt), which is above ref, so the units turn off within a few ns instead
 of charging their own sources for hundreds of ns. When the bit is high the clamp
-gate is above vbn and the clamp is off. vbn is used by nothing else, and a
-1.9 pF cap_cmim inside the cell holds it while a bit's sources are pulled up.
+gate is above vbn at every corner (by 13 mV at slow_cold) and the clamp is off. vbn
+serves nothing else, and a 1.9 pF cap_cmim inside the cell holds it while a bit's
+sources are pulled up.
 Failures and the reasons for this topology are given in trimdac_settling.rst.
 
 Ports
@@ -38,7 +39,8 @@ vbn          bias      rail of the source clamps
 vddq, vss    supplies
 ============ ========= ===========================================
 
-The cell draws about 27 uA from vddq, nearly all of it in the reference branch.
+The cell draws 38.8 uA from vddq at tt (operating point, hand run), nearly all of it
+in the reference branch.
 
 Static results
 --------------
@@ -47,30 +49,30 @@ Static results
 corners. It finds the itrim current worth one volt at hold from bosc_follower and
 bosc_vco at cal_lo (DC operating points, with a test current at itrim), then holds
 iout at that itrim level and sweeps the code with half low and high. The table
-gives the run with lref = 13.4u and the VCO of cells/ at the time of the run.
+gives the run with lref = 13.45u and the VCO of cells/ at the time of the run.
 
 =================== ======= ========= ========
 Figure              tt      slow_cold fast_hot
 =================== ======= ========= ========
 dI_itrim/dV_hold    39.2    36.3      41.9     uA/V
 Iu target           98.1    90.8      104.7    nA
-Iu                  98.3    81.2      117.1    nA
-step at hold        2.51    2.24      2.80     mV
-range at hold       +-38.9  +-34.7    +-43.4   mV
+Iu                  98.1    80.9      117.1    nA
+step at hold        2.50    2.23      2.79     mV
+range at hold       +-38.8  +-34.5    +-43.3   mV
 DNL                 0.0003  0.001     0.0005   step
 half                0.497   0.494     0.500    step
-code 16 left over   0.16    -0.66     1.05     step
+code 16 left over   0.18    -0.66     1.09     step
 =================== ======= ========= ========
 
 Every corner meets the step and range budgets (2.5 mV and +-39 mV within 20 %)
 and the DNL budget (0.5 step). The short diode does not track the long units
-exactly over the corners, which moves Iu by -8 % and +12 % against the target and
+exactly over the corners, which moves Iu by -11 % and +12 % against the target and
 leaves up to a step at code 16.
 
 Unit mismatch was estimated by hand with the same sweep and the kit's mismatch
 libraries (mos_tt_mismatch, mos_ss_mismatch), seeds 1 to 20 set by rndseed.
-The largest DNL was 0.17 step at tt and 0.22 step at slow_cold, and the step
-stayed within 2.46 to 2.55 mV at tt. This run is not part of a make target.
+The largest DNL was 0.16 step at tt and 0.23 step at slow_cold, and the step
+stayed within 2.46 to 2.54 mV at tt. This run is not part of a make target.
 
 Settling results
 ----------------
@@ -80,9 +82,33 @@ three corners. iout feeds a bosc_vco whose vctl comes from bosc_follower with
 1.20 V at its input (2.24 V at tt), with vbp from bosc_bias, so iout sits at the
 itrim level of a running ring. The code changes every 200 ns with 0.2 ns edges
 through 16, 15, 16, 16 with half, 24, 20, 18 with half, 18, 31, 0, 31 and 16.
-Each final value is the operating point at that code. The sink current is
-averaged over two ring periods around 50 ns after the edge (error_50ns_steps),
-and the largest error of such windows from 50 to 150 ns is worst_after_steps.
-The budget is 0.1 step from 50 ns on.
+The ring's ripple on itrim moves the DAC's output capacitance by more than a
+step, so the sink current is averaged over whole ring periods. The final value at
+each code is the mean over ten periods from 100 ns after the edge. The error is
+taken over two periods around 50 ns after the edge (error_50ns_steps), and the
+largest error of such windows from 50 to 100 ns is worst_after_steps. The step
+comes from the operating points at codes 31 and 0, and offset_steps is the final
+value less the operating point at that code, which is the ring's own shift of the
+itrim level. The budget is 0.1 step from 50 ns on.
 
-SETTLING_TABLE
+The table gives the largest error from 50 ns on (worst_after_steps) of the run
+with the present cell. Every change meets the budget at every corner.
+
+==================== ======= ========= ========
+Code change          tt      slow_cold fast_hot
+==================== ======= ========= ========
+10000 to 01111       0.025   0.012     0.014    step
+01111 to 10000       0.013   0.042     0.029    step
+half rising          0.023   0.017     0.028    step
+10000 to 11000       0.008   0.015     0.005    step
+11000 to 10100       0.003   0.011     0.014    step
+10100 to 10010       0.029   0.011     0.036    step
+half falling         0.012   0.061     0.014    step
+10010 to 11111       0.035   0.019     0.018    step
+11111 to 00000       0.023   0.093     0.011    step
+00000 to 11111       0.031   0.044     0.059    step
+11111 to 10000       0.027   0.045     0.029    step
+offset_steps, worst  0.020   0.034     0.011    step
+==================== ======= ========= ========
+
+One corner of the run takes about 2.5 minutes on one core.
