@@ -50,34 +50,26 @@ Failures
 
 The bench exits with 1 and writes one line on stderr (never starting with Error)
 when ngspice fails, reports a failed analysis, writes no waveform, or when a
-window holds fewer than three periods of either VCO. With the first-cut sampler
-in cells/ the held level falls about 0.5 V below cal_lo at tt, channel A runs
-near 30 MHz, and the bench stops on its first window. This is what
-`signoff sim signoff/bosc.toml offset --corner tt` gives for now.
+window holds fewer than three periods of either VCO. The first-cut sampler held
+the level about 0.5 V below cal_lo, so channel A ran near 30 MHz and the bench
+stopped on its first window. The resized sampler removed that.
 
-Hand runs
----------
+Results
+-------
 
-The figures in the table below come from hand runs at tt on the schematic, with
-header and netlist written as signoff writes them, seeds 1 to 20, and one change
-in the netlist: the sampler dummy at w = 10u instead of 26u, which brings the
-pedestal near -26 mV. They show that the bench works, and are not the design's
-offset. The VCO and follower were the first cuts under rework at the time.
+From `signoff run signoff/bosc.toml` on the schematic, tt, seeds 1 to 20 (the
+sign-off mismatch run), with the trim DAC after its settling fix.
 
 =========================== ================ =======
-Figure over 20 samples      Mean             Worst
+Figure over 20 samples      Range            Worst
 =========================== ================ =======
-residual_mv                 0.06 (sd 0.54)   0.95
-untrimmed_signed_mv         -1.5 (sd 8.8)    23.1
-half_step_mv                0.97
-time a sample, one core     75 s             80 s
+offset_mv                   0.08 to 1.67     1.67
+residual_mv                 -1.67 to 0.85
+offset_untrimmed_mv         0.33 to 33.3     33.3
+trim_code                   2 to 25
+half_step_mv                1.13 to 1.30
 =========================== ================ =======
 
-Eleven residuals are positive and nine negative. Seed 6 was run again after the
-search moved to same-run differences, because its first run stopped on a 528 ppm
-move of channel A under the earlier limit of 5e-4. The other 19 samples were run
-with A's first frequency as the reference of the search, which differs from the
-present code only in the counts of the search. The half step of 0.97 mV means a
-trim step near 1.95 mV at the input with the VCO of the time, against 2.57 mV at
-the hold node from trimdac-sizing. The difference has not been traced. The
-input-to-hold gain of the stand-in sampler is one candidate.
+Fifteen residuals are negative and five positive, with a mean of -0.45 mV. That
+is inside half a step and one count at 4 us, but not centred, and the cause has
+not been traced. A sample takes about 75 s on one core.

@@ -13,21 +13,28 @@ rail, cal_lo, cal_hi
 
 ## Status
 
-The design is at first cuts. The mux, sampler, follower, bias, level shifter and the logic exist. The VCO is a first cut that misses its gain, and the trim DAC and down-shifter are not built, so the whole-circuit, resolution and offset benches are not yet in the sign-off configuration. Every unmet row and every part not yet built is listed in signoff/pending, which CI prints.
+Every block of both channels exists as a first cut on transistors, with the logic that it needs, and the whole circuit calibrates and converts at all three corners in `signoff run`. Nothing is drawn yet, and the model, the estimator and the datasheet are not built. The rows that are not built (the model's agreement with the extracted core, the logic's flow) and the design budgets still missed are listed in signoff/pending, which CI prints.
 
 ## Results
 
-All figures come from `signoff run signoff/bosc.toml` on the schematic (junction areas from the kit model, estimated wire loads).
+All figures come from `signoff run signoff/bosc.toml` on the schematic (junction areas from the kit models, estimated wire loads), run on 2026-12-22 at the commit that added the trim DAC's settling fix. The offset row is the worst of 20 fixed-seed mismatch samples at tt. The droop row is taken at fast_hot only.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| tracking.bw_ghz | >= 1 GHz | 0.991 | 0.856 | 1.049 | schematic, unmet |
-| droop.droop_mv | <= 1 mV, fast_hot | | | 0.465 | schematic, see note below |
-| droop.pedestal_mv | 60 mV (design target) | | | 625 | schematic, unmet target |
-| droop.feedthrough_pct | 5 % (design target) | | | 4.74 | schematic |
+| resolution.resolution_mv | <= 5 mV | 2.29 | 2.84 | 1.89 | schematic |
+| resolution.kvco_mhz_per_v | >= 250 MHz/V (design target) | 437 | 352 | 530 | schematic |
+| resolution.f_mid_mhz | 250 to 330 MHz at tt (design target) | 300 | 321 | 258 | schematic |
+| tracking.bw_ghz | >= 1 GHz | 1.342 | 1.126 | 1.468 | schematic |
+| droop.droop_mv | <= 1 mV at fast_hot | | | 0.523 | schematic |
+| offset.offset_mv | <= 5 mV, 20 samples | 1.665 | | | schematic |
+| offset.offset_untrimmed_mv | reported only | 33.3 | | | schematic |
+| system.cal_conversions | <= 7 | 7 | 7 | 7 | schematic and RTL |
+| system.cal_residual_counts | <= 1 count | 1 | 1 | 1 | schematic and RTL |
+| system.step_counts | >= 20 counts | 48.5 | 39 | 56.5 | schematic and RTL |
+| system.iddq_ma | <= 0.9 mA at tt | 0.524 | 0.485 | 0.540 | schematic and RTL |
 | rtl.failures | 0 | 0 | | | RTL in Icarus |
 
-The droop figure passes only because the first-cut dummy leaves the held level about 0.6 V below the rail, which reverse-biases the hold-side junction. It will be taken again once the dummy is resized.
+The droop bench also prints the pedestal (39 mV worst at fast_hot), the pedestal difference between channels (0.10 mV) and the rail feedthrough in hold (7.1 %, against a design budget of 5 %). The whole run took 20 minutes on 8 cores. Both planted faults (the sampler's n-well tied to vddq, the sequencer's comparison inverted) are caught.
 
 ## Use
 
@@ -35,7 +42,7 @@ signoff is a tool that the project needs (it is installed on the build machine, 
 
 | Command | What it does |
 |---|---|
-| `make system` | runs the whole-circuit bench at tt (it fails until the VCO, trim DAC and down-shifter land, see Status) |
+| `make system` | runs the whole-circuit bench at tt (about 16 minutes on one core) |
 | `make test` | runs the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `bash .ci/run` installs the packages, builds the logic and runs `make test`.
