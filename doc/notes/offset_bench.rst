@@ -70,6 +70,11 @@ trim_code                   2 to 25
 half_step_mv                1.13 to 1.30
 =========================== ================ =======
 
-Fifteen residuals are negative and five positive, with a mean of -0.45 mV. That
+The same bench at slow_cold and fast_hot (`signoff sim`, 20 samples each) gave a
+worst offset_mv of 1.37 and 1.46 mV and a worst untrimmed offset of 32.5 and
+35.8 mV. At slow_cold the search reached codes 0 and 30, near the ends of the
++-34.5 mV range.
+
+At tt, fifteen residuals are negative and five positive, with a mean of -0.45 mV. That
 is inside half a step and one count at 4 us, but not centred, and the cause has
 not been traced. A sample takes about 75 s on one core.

@@ -17,7 +17,7 @@ Every block of both channels exists as a first cut on transistors, with the logi
 
 ## Results
 
-All figures come from `signoff run signoff/bosc.toml` on the schematic (junction areas from the kit models, estimated wire loads), run on 2026-12-22 at the commit that added the trim DAC's settling fix. The offset row is the worst of 20 fixed-seed mismatch samples at tt. The droop row is taken at fast_hot only.
+All figures come from `signoff run signoff/bosc.toml` on the schematic (junction areas from the kit models, estimated wire loads), run on 2026-12-22 at the commit that added the trim DAC's settling fix. The offset rows are the worst of 20 fixed-seed mismatch samples. Sign-off runs them at tt; the slow_cold and fast_hot figures come from `signoff sim signoff/bosc.toml offset --corner CORNER --samples 20` at the same commit. The droop row is taken at fast_hot only.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -26,8 +26,8 @@ All figures come from `signoff run signoff/bosc.toml` on the schematic (junction
 | resolution.f_mid_mhz | 250 to 330 MHz at tt (design target) | 300 | 321 | 258 | schematic |
 | tracking.bw_ghz | >= 1 GHz | 1.342 | 1.126 | 1.468 | schematic |
 | droop.droop_mv | <= 1 mV at fast_hot | | | 0.523 | schematic |
-| offset.offset_mv | <= 5 mV, 20 samples | 1.665 | | | schematic |
-| offset.offset_untrimmed_mv | reported only | 33.3 | | | schematic |
+| offset.offset_mv | <= 5 mV, 20 samples | 1.665 | 1.373 | 1.464 | schematic |
+| offset.offset_untrimmed_mv | reported only | 33.3 | 32.5 | 35.8 | schematic |
 | system.cal_conversions | <= 7 | 7 | 7 | 7 | schematic and RTL |
 | system.cal_residual_counts | <= 1 count | 1 | 1 | 1 | schematic and RTL |
 | system.step_counts | >= 20 counts | 48.5 | 39 | 56.5 | schematic and RTL |
