@@ -6,7 +6,7 @@ xinvn in_b in vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xinvp in_b in vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 
 * pull-downs, gates on vdd
-* 4u: 1.0 ns rise and 3.0 ns fall at slow_cold, 1u never flips (levelup_slow.sp)
+* 4u: 1.0 ns rise and 3.0 ns fall at slow_cold, 1u never flips (levelup-sizing, slow_cold)
 xpdn nx in vss vss sg13_hv_nmos w=4u l=0.45u ng=2
 * matched to xpdn
 xpdp px in_b vss vss sg13_hv_nmos w=4u l=0.45u ng=2

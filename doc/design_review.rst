@@ -26,12 +26,12 @@ The plan was reviewed twice before design work, each time from the requirements 
      - Kvco at tt with a 250 MHz mid-rail frequency. The V-to-I body effect and the ring's fixed delay bring it to 168 to 198 MHz/V, so resolution fails.
      - high
      - Kvco/f budgeted with the body effect. Mid-rail frequency 250 to 330 MHz at tt. Counter, down-shifter and current budgets taken at 450 MHz.
-     - resolution bench (f_mid_mhz, kvco_mhz_per_v) at every corner
+     - resolution bench (f_mid_mhz, kvco_mhz_per_v) at every corner, and the V-to-I sweep of vco-sizing (Gm R)
    * - DR4
      - Droop at fast_hot and 1.32 V. A dummy driven by samp itself turns on before the switch opens, and the uncancelled pedestal forward-biases the hold-side junction at 105 C.
      - high
      - Two inverters in series, the second driving the dummy, so the dummy turns on after the switch has opened. Pedestal of 60 mV at most.
-     - droop bench (pedestal_mv, droop_rail_fall_mv) at every corner
+     - droop bench (pedestal_mv, droop_rail_fall_mv) at fast_hot in sign-off, and by hand at tt and slow_cold. The runs with samp fall times of 50 and 300 ps have not been made and are listed in signoff/pending.
    * - DR5
      - The search truncates, and at 200 ns windows ties are common and were always broken one way.
      - high

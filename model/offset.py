@@ -86,7 +86,7 @@ def schedule(points):
         raise ValueError("no points to measure")
     level, half = points[0]
     if any(other != half for _, other in points):
-        # a half switch turning on kicks the DAC reference, which takes far longer than a run to recover
+        # each run holds half from its start, so the half step comes from two settled runs
         raise ValueError("half must hold through a run")
     level_pwl, half_pwl, samp_pwl = [(0.0, level)], [(0.0, int(half))], [(0.0, 1)]
     time = FIRST_SAMPLE_NS

@@ -1,5 +1,6 @@
-* bias currents and mirror units at one corner, included by bias_tt.sp, bias_slow.sp and bias_fast.sp
-.include ../../../cells/bosc_bias.spice
+bias reference and mirror unit currents
+.include corner.sp
+.include bosc_bias.spice
 
 vq vddq 0 {vddq}
 xbias vbp vbn vddq 0 bosc_bias
@@ -20,3 +21,4 @@ echo "vbn_ua = $&vbn_ua"
 echo "unit_ua = $&unit_ua"
 echo "vsg_v = $&vbp_v"
 .endc
+.end

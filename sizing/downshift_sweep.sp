@@ -1,4 +1,5 @@
-* down-shifter sweep body, included by downshift_slow.sp and downshift_fast.sp
+down-shifter edges and duty against pmos width at 450 mhz
+.include corner.sp
 .include sg13g2_stdcell.spice
 .csparam vd={vdd}
 
@@ -46,3 +47,4 @@ foreach k 1 2 3 4
   echo "trial $k rise_ns = $&rise_ns fall_ns = $&fall_ns duty_pct = $&duty_pct"
 end
 .endc
+.end

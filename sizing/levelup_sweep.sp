@@ -1,4 +1,5 @@
-* level shifter sweep body, included by levelup_slow.sp and levelup_fast.sp
+level shifter edges and idle current against pull-down width
+.include corner.sp
 * trials: wn 1u, 2u, 4u with a 0.5u/1u pull-up, 2u with 0.5u/2u, 4u with 1u/0.5u
 
 .subckt trial in out out_b vdd vddq vss wn=4u wp=0.5u lp=1u
@@ -69,3 +70,4 @@ meas tran brise_5 trig v(in) val=$&half fall=1 targ v(ob5) val=$&halfq rise=1
 meas tran bfall_5 trig v(in) val=$&half rise=1 targ v(ob5) val=$&halfq fall=1
 meas tran idle avg i(vddq) from=17n to=22n
 .endc
+.end

@@ -32,10 +32,10 @@ rtl-bench: rtl-build $(RTL_BUILD)/seq_tb.vvp $(RTL_BUILD)/reset_tb.vvp
 	echo "failures = $$total"
 
 levelup-sizing:
-	@mkdir -p $(SYSTEM_RUN)/levelup
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SYSTEM_RUN)/levelup/
-	cp sizing/levelup_sweep.sp sizing/levelup_slow.sp sizing/levelup_fast.sp $(SYSTEM_RUN)/levelup/
-	cd $(SYSTEM_RUN)/levelup && for corner in slow fast; do \
-	    PDK=ihp-sg13g2 ngspice -b levelup_$$corner.sp > levelup_$$corner.log 2>&1 || { tail -n 20 levelup_$$corner.log; exit 1; }; \
-	    echo "$$corner"; grep '^[a-z_0-9]* *= ' levelup_$$corner.log; \
+	@for corner in slow_cold fast_hot; do \
+	    mkdir -p $(SYSTEM_RUN)/levelup/$$corner; \
+	    cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit sizing/levelup_sweep.sp $(SYSTEM_RUN)/levelup/$$corner/; \
+	    cp sizing/corner_$$corner.sp $(SYSTEM_RUN)/levelup/$$corner/corner.sp; \
+	    ( cd $(SYSTEM_RUN)/levelup/$$corner && PDK=ihp-sg13g2 ngspice -b levelup_sweep.sp > levelup_sweep.log 2>&1 ) || { tail -n 20 $(SYSTEM_RUN)/levelup/$$corner/levelup_sweep.log; exit 1; }; \
+	    echo "$$corner"; grep '^[a-z_0-9]* *= ' $(SYSTEM_RUN)/levelup/$$corner/levelup_sweep.log || exit 1; \
 	done

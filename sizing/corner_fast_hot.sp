@@ -1,4 +1,5 @@
-* fast_hot corner for the vco sizing decks
+* fast_hot corner for the sizing decks, copied in as corner.sp
+.lib cornerMOSlv.lib mos_ff
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs
 .lib cornerCAP.lib cap_bcs

@@ -1,4 +1,5 @@
-* tt corner for the vco sizing decks
+* tt corner for the sizing decks, copied in as corner.sp
+.lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

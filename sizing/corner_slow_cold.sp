@@ -1,4 +1,5 @@
-* slow_cold corner for the vco sizing decks
+* slow_cold corner for the sizing decks, copied in as corner.sp
+.lib cornerMOSlv.lib mos_ss
 .lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_wcs
 .lib cornerCAP.lib cap_wcs

@@ -1,0 +1,8 @@
+Continuous integration
+======================
+
+.ci/run installs make, patch and Python, builds the logic, runs the unit tests and `signoff run` on every configuration in signoff/, and prints signoff/pending.
+
+One failure was met. The Makefile ran `signoff run` on every .toml file in signoff/, which included the included limits file, and signoff judged it as a configuration of its own with no benches, so CI failed. The Makefile now leaves out files ending in .limits.toml.
+
+The clean-clone run of .ci/run with an empty HOME took 24 minutes on 8 cores and ended SIGNOFF OPEN.

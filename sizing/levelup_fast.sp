@@ -1,7 +1,0 @@
-* level shifter sizing at fast_hot
-.lib cornerMOShv.lib mos_ff
-.lib cornerCAP.lib cap_bcs
-.temp 105
-.param vdd=1.32 vddq=3.465
-.include levelup_sweep.sp
-.end

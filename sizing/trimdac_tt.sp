@@ -1,6 +1,0 @@
-* tt corner for the trim dac decks
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2 vddq=3.3
