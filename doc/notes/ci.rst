@@ -5,4 +5,4 @@ Continuous integration
 
 One failure was met. The Makefile ran `signoff run` on every .toml file in signoff/, which included the included limits file, and signoff judged it as a configuration of its own with no benches, so CI failed. The Makefile now leaves out files ending in .limits.toml.
 
-The clean-clone run of .ci/run with an empty HOME took 24 minutes on 8 cores and ended SIGNOFF OPEN.
+The last clean-clone run of .ci/run with an empty HOME took 19 minutes on 8 cores and ended SIGNOFF OPEN.
