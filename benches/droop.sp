@@ -19,12 +19,16 @@ rsampa sampsrc_a samp_a 50
 vsampb sampsrc_b 0 pwl(0 {vddq} 5n {vddq} 5.1n 0)
 rsampb sampsrc_b samp_b 50
 
+* rings start at 1 ns
+vrun runsrc 0 pwl(0 0 1n 0 1.1n {vddq})
+rrun runsrc run 50
+
 * one level shifter gives both the on and the off select levels
 xls sel sel_on sel_off vdd vddq 0 bosc_levelup
 
 xmuxa rail cal_lo cal_hi sel_on sel_off sel_off sel_on sel_off sel_on in_a vddq 0 bosc_mux
 xmuxb rail cal_lo cal_hi sel_off sel_on sel_on sel_off sel_off sel_on in_b vddq 0 bosc_mux
-xdut in_a in_b samp_a samp_b hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b vbp vddq 0 bosc_core
+xdut in_a in_b samp_a samp_b hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b run vbp vddq 0 bosc_core
 xfola hold_a vctl_a vbp vddq 0 bosc_follower
 xfolb hold_b vctl_b vbp vddq 0 bosc_follower
 xbias vbp vbn vddq 0 bosc_bias

@@ -18,13 +18,17 @@ vselh selh 0 0
 vsamp sampsrc 0 pulse({vddq} 0 25n 100p 100p 125n 150n)
 rsamp sampsrc samp 50
 
+* rings start at 1 ns
+vrun runsrc 0 pwl(0 0 1n 0 1.1n {vddq})
+rrun runsrc run 50
+
 xlsr selr sel_rail sel_rail_b vdd vddqf 0 bosc_levelup
 xlsl sell sel_lo sel_lo_b vdd vddqf 0 bosc_levelup
 xlsh selh sel_hi sel_hi_b vdd vddqf 0 bosc_levelup
 
 * channel b shares the mux and the clock
 xmux rail cal_lo cal_hi sel_rail sel_rail_b sel_lo sel_lo_b sel_hi sel_hi_b in vddqf 0 bosc_mux
-xdut in in samp samp hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b vbp vddq 0 bosc_core
+xdut in in samp samp hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b run vbp vddq 0 bosc_core
 xfola hold_a vctl_a vbp vddqf 0 bosc_follower
 xfolb hold_b vctl_b vbp vddqf 0 bosc_follower
 xbias vbp vbn vddqf 0 bosc_bias
@@ -41,9 +45,6 @@ xwosca osc_a 0 cparasitic c=10f
 xwoscb osc_b 0 cparasitic c=10f
 xwvcoa vco_a 0 cparasitic c=20f
 xwvcob vco_b 0 cparasitic c=20f
-
-* the rings have a balanced dc point and need a kick to start
-.ic v(xdut.xva.n1)=0 v(xdut.xvb.n1)=0
 
 .control
 set num_threads=1

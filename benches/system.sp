@@ -72,8 +72,8 @@ vstart start_src 0 pwl(
 rstart start_src start 50
 
 * analog front end
-xafe rail cal_lo cal_hi samp_a samp_b sel_rail sel_lo sel_hi t0 t1 t2 t3 t4 half vco_a vco_b
-+ vdd vddq 0 bosc_afe
+xafe rail cal_lo cal_hi samp_a samp_b sel_rail sel_lo sel_hi t0 t1 t2 t3 t4 half rst_n
++ vco_a vco_b vdd vddq 0 bosc_afe
 
 * counter clock inputs
 xbufva vco_a_in vco_a vdd 0 sg13g2_buf_1
@@ -106,16 +106,13 @@ xbt1 t1 l_t1 vdd 0 sg13g2_buf_1
 xbt0 t0 l_t0 vdd 0 sg13g2_buf_1
 xbhalf half l_half vdd 0 sg13g2_buf_1
 
-* An odd ring has a metastable operating point, so one node of each ring is started low.
-.ic v(xafe.xcore.xva.n1)=0 v(xafe.xcore.xvb.n1)=0
-
 * Both rings share every time step, so the count difference is the figure that matters.
 * reltol 1e-3 gives the same counts as 1e-4 on the first conversion at tt and halves the run time.
 .options interp reltol=1e-3
 
 .control
 set num_threads=1
-save l_done l_cal_done i(vvddq) ca11 ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 cb11 cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
+save rst_n vco_a vco_b l_done l_cal_done i(vvddq) ca11 ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 cb11 cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
 + loa11 loa10 loa9 loa8 loa7 loa6 loa5 loa4 loa3 loa2 loa1 loa0 lob11 lob10 lob9 lob8 lob7 lob6 lob5 lob4 lob3 lob2 lob1 lob0
 + hia11 hia10 hia9 hia8 hia7 hia6 hia5 hia4 hia3 hia2 hia1 hia0 hib11 hib10 hib9 hib8 hib7 hib6 hib5 hib4 hib3 hib2 hib1 hib0
 tran 50p 4520n
@@ -165,6 +162,14 @@ let step_up_counts = up_b - up_a
 let step_down_counts = down_b - down_a
 let step_counts = (step_up_counts - step_down_counts) / 2
 
+* ring start-up from reset release
+meas tran release when v(rst_n)=$&half_vdd rise=1
+meas tran first_a when v(vco_a)=$&half_vdd cross=1 td=$&release
+meas tran first_b when v(vco_b)=$&half_vdd cross=1 td=$&release
+let startup_a_ns = (first_a - release) * 1e9
+let startup_b_ns = (first_b - release) * 1e9
+let startup_ns = (startup_a_ns ge startup_b_ns) * startup_a_ns + (startup_a_ns lt startup_b_ns) * startup_b_ns
+
 * vddq current over the first 1 us window
 meas tran iddq avg i(vvddq) from=2345n to=3325n
 let iddq_ma = abs(iddq) * 1000
@@ -175,5 +180,8 @@ echo "step_up_counts = $&step_up_counts"
 echo "step_down_counts = $&step_down_counts"
 echo "step_counts = $&step_counts"
 echo "iddq_ma = $&iddq_ma"
+echo "startup_a_ns = $&startup_a_ns"
+echo "startup_b_ns = $&startup_b_ns"
+echo "startup_ns = $&startup_ns"
 .endc
 .end

@@ -17,6 +17,10 @@ rsampa sampsrc_a samp_a 50
 vsampb sampsrc_b 0 {vddq}
 rsampb sampsrc_b samp_b 50
 
+* rings stopped, as in reset
+vrun runsrc 0 0
+rrun runsrc run 50
+
 * selects through the level shifters
 xlsr selr sel_rail sel_rail_b vdd vddq 0 bosc_levelup
 xlsl sell sel_lo sel_lo_b vdd vddq 0 bosc_levelup
@@ -25,7 +29,7 @@ xlsh selh sel_hi sel_hi_b vdd vddq 0 bosc_levelup
 * both channels in track, followers as the hold load
 xmuxa rail cal_lo cal_hi sel_rail sel_rail_b sel_lo sel_lo_b sel_hi sel_hi_b in_a vddq 0 bosc_mux
 xmuxb rail cal_lo cal_hi sel_rail sel_rail_b sel_lo sel_lo_b sel_hi sel_hi_b in_b vddq 0 bosc_mux
-xdut in_a in_b samp_a samp_b hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b vbp vddq 0 bosc_core
+xdut in_a in_b samp_a samp_b hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b run vbp vddq 0 bosc_core
 xfola hold_a vctl_a vbp vddq 0 bosc_follower
 xfolb hold_b vctl_b vbp vddq 0 bosc_follower
 xbias vbp vbn vddq 0 bosc_bias

@@ -1,16 +1,19 @@
 * bosc_afe
 .subckt bosc_afe rail cal_lo cal_hi samp_a samp_b sel_rail sel_lo sel_hi t0 t1 t2 t3 t4 half
-+ vco_a vco_b vdd vddq vss
++ rst_n vco_a vco_b vdd vddq vss
 
 * mux selects to vddq level
 xlsr sel_rail sel_rail_q sel_rail_qb vdd vddq vss bosc_levelup
 xlsl sel_lo sel_lo_q sel_lo_qb vdd vddq vss bosc_levelup
 xlsh sel_hi sel_hi_q sel_hi_qb vdd vddq vss bosc_levelup
 
+* rings run once reset is released
+xlsrun rst_n run run_b vdd vddq vss bosc_levelup
+
 * two channels
 xmuxa rail cal_lo cal_hi sel_rail_q sel_rail_qb sel_lo_q sel_lo_qb sel_hi_q sel_hi_qb in_a vddq vss bosc_mux
 xmuxb rail cal_lo cal_hi sel_rail_q sel_rail_qb sel_lo_q sel_lo_qb sel_hi_q sel_hi_qb in_b vddq vss bosc_mux
-xcore in_a in_b samp_a samp_b hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b vbp vddq vss bosc_core
+xcore in_a in_b samp_a samp_b hold_a hold_b vctl_a vctl_b itrim_b osc_a osc_b run vbp vddq vss bosc_core
 xfola hold_a vctl_a vbp vddq vss bosc_follower
 xfolb hold_b vctl_b vbp vddq vss bosc_follower
 xdsa osc_a vco_a vdd vss bosc_downshift
@@ -37,6 +40,8 @@ xwina in_a vss cparasitic c=10f
 xwinb in_b vss cparasitic c=10f
 xwvca vctl_a vss cparasitic c=10f
 xwvcb vctl_b vss cparasitic c=10f
+* reset to both rings
+xwrun run vss cparasitic c=10f
 * bias to both followers and the dac
 xwvbp vbp vss cparasitic c=20f
 xwvbn vbn vss cparasitic c=10f

@@ -1,5 +1,5 @@
 * bosc_vco
-.subckt bosc_vco vctl itrim osc vbp vddq vss
+.subckt bosc_vco vctl itrim osc run vbp vddq vss
 
 * v-to-i
 xvi itrim vctl src vss sg13_hv_nmos w=8u l=1u ng=2 ; gm r 5.5, gm r/(1 + n gm r) 0.72 at tt (vco_vtoi trial 2)
@@ -42,6 +42,13 @@ xps5 ps5 itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
 xpi5 n5 n4 ps5 vddq sg13_hv_pmos w=1u l=0.5u ng=1
 xni5 n5 n4 ns5 vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xns5 ns5 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
+
+* stop while run is low
+* The ring then rests with n1 low, so the operating point is unique and the ring starts
+* from the rising edge of run.
+xrp run_b run vddq vddq sg13_hv_pmos w=1u l=0.5u ng=1
+xrn run_b run vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xstop n1 run_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; sinks the starved stage current, a ring-sized load on n1
 
 * output buffer
 xpb buf n5 vddq vddq sg13_hv_pmos w=1u l=0.5u ng=1

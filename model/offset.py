@@ -46,15 +46,16 @@ vselh sel_hi 0 0
 {code_sources}
 vhalf half 0 pwl({half})
 
+* rings start as reset is released at 1 ns
+vrst rst_source 0 pwl(0 0 1n 0 1.1n {{vdd}})
+rrst rst_source rst_n 50
+
 * both channels sample on one clock
 vsamp samp_source 0 pwl({samp})
 rsamp samp_source samp 50
 
-xafe rail cal_lo cal_hi samp samp sel_rail sel_lo sel_hi t0 t1 t2 t3 t4 half vco_a vco_b
+xafe rail cal_lo cal_hi samp samp sel_rail sel_lo sel_hi t0 t1 t2 t3 t4 half rst_n vco_a vco_b
 + vdd vddq 0 bosc_afe
-
-* the rings have a balanced dc point and need a kick to start
-.ic v(xafe.xcore.xva.n1)=0 v(xafe.xcore.xvb.n1)=0
 
 .control
 set num_threads=1

@@ -12,11 +12,10 @@ xbias vbp vbn vddq 0 bosc_bias
 * channel b at the 1.20 v rail level, ring running
 vhold hold 0 1.2
 xf hold vctl vbp vddq 0 bosc_follower
-xv vctl itrim osc vbp vddq 0 bosc_vco
+vrun run 0 pwl(0 0 1n 0 1.1n {vddq})
+xv vctl itrim osc run vbp vddq 0 bosc_vco
 xwire itrim 0 cparasitic c=15f
 vsense itrim iout 0
-* the ring has a balanced dc point and needs a kick to start
-.ic v(xv.n1)=0
 
 * code sequence, one change every 200 ns
 * 16, 15, 16, 16 + half, 24, 20, 18 with half, 18, 31, 0, 31, 16

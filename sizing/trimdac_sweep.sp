@@ -11,7 +11,7 @@ xbias vbp vbn vddq 0 bosc_bias
 * channel b from hold to itrim, with a test current where the dac sinks
 vhold hold 0 1.12
 xf hold vctl vbp vddq 0 bosc_follower
-xv vctl itrim osc vbp vddq 0 bosc_vco
+xv vctl itrim osc vddq vbp vddq 0 bosc_vco
 itest itrim 0 0
 
 * dac into a fixed iout, set to the itrim level below

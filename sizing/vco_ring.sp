@@ -58,7 +58,8 @@ x4 itrim4 osc4 vddq4 0 trial wst=8u lst=2u wip=0.5u
 
 * the cell with its v-to-i and fixed current off
 vctl vctl 0 0
-x5 vctl itrim5 osc5 vddq5 vddq5 0 bosc_vco
+vrun5 run5 0 pwl(0 0 1n 0 1.1n {vddq})
+x5 vctl itrim5 osc5 run5 vddq5 vddq5 0 bosc_vco
 
 * output wire and down-shifter
 xl1 osc1 0 cparasitic c=10f
@@ -73,7 +74,7 @@ xd4 osc4 vco4 vdd 0 bosc_downshift
 xd5 osc5 vco5 vdd 0 bosc_downshift
 
 .options method=gear reltol=1e-4
-.ic v(x1.n1)=0 v(x2.n1)=0 v(x3.n1)=0 v(x4.n1)=0 v(x5.n1)=0
+.ic v(x1.n1)=0 v(x2.n1)=0 v(x3.n1)=0 v(x4.n1)=0
 
 .control
 set num_threads=1
