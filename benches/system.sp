@@ -110,6 +110,11 @@ xbhalf half l_half vdd 0 sg13g2_buf_1
 * reltol 1e-3 gives the same counts as 1e-4 on the first conversion at tt and halves the run time.
 .options interp reltol=1e-3
 
+* The logic's outputs are low until its first evaluation, so no mux path is on at the
+* operating point and each mux node floats with the switch well on it. 1 Tohm from every
+* node to ground (1 pA at 1 V) lets gmin stepping converge without the transient fallback.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save rst_n vco_a vco_b l_done l_cal_done i(vvddq) ca11 ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 cb11 cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0

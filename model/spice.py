@@ -7,7 +7,9 @@ import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-FAILURE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted", re.I)
+# An initial condition on a missing node is only a warning in ngspice, and a transient
+# operating point leaves latches unproven: both void a run here.
+FAILURE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|on non-existent node|transient op started", re.I)
 
 
 class SimulationError(RuntimeError):

@@ -27,7 +27,9 @@ def test_environment_outside_signoff_fails(monkeypatch):
 
 @pytest.mark.parametrize("line", ["Error: measure  period_a  trig(TARG) : out of interval",
                                   "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
-                                  "ngspice.c: simulation(s) aborted"])
+                                  "ngspice.c: simulation(s) aborted",
+                                  "Warning : IC on non-existent node - xafe.xcore.xva.n1, ignored",
+                                  "Note: Transient op started"])
 def test_failure_lines_are_found(line):
     assert spice.find_failures(f"Circuit: offset\n{line}\nNote: done\n") == [line]
 

@@ -11,3 +11,10 @@ bit of the first port, so the vectors are declared ascending.
 With a 1 ps precision the shim printed "time reversal" errors when ngspice
 rejected a time step after the Verilog side had advanced by a few ps. The RTL
 uses a 100 ps precision, which the shim tolerates as one tick.
+
+Four output vectors are kept. The one-input, one-output rule for d_cosim guards
+against Verilator's generated shim, which reorders ports. The Icarus shim keeps
+the declared port order, so four output ports of at most 24 bits each map onto
+the bench's nodes exactly as declared. The system bench reads every count and
+record through them and gets the expected calibration at every corner, which a
+swapped or shifted port would break.

@@ -14,7 +14,10 @@ Failures met while bringing it up
      - Fix
    * - The run stalled in the operating point for over 10 minutes and hit the 25 minute limit.
      - Each five-stage ring has a metastable operating point. Gmin and source stepping failed and the transient operating point never settled while the rings oscillated.
-     - One node of each ring is given an initial condition of 0 V. The operating point then takes a few seconds.
+     - First one node of each ring was given an initial condition of 0 V, which converged only through ngspice's transient operating point. Each ring now has a stop device on n1 that holds it while run (the level-shifted rst_n) is low, so the rings have one operating point and no bench sets an initial condition.
+   * - With the rings stopped, the operating point still failed: gmin and source stepping and then the transient operating point, with every analog node NaN.
+     - The co-simulated logic drives all its outputs low until its first evaluation, so no mux path is on and each mux node, which also carries the sampler switch's n-well, has no DC path. Undefined outputs driven low or at the reset levels and node sets on the logic outputs did not help, and with the selects driven from sources at the reset levels the operating point converged.
+     - The bench sets rshunt=1e12 (1 pA at 1 V on every node). Dynamic gmin stepping then converges at tt without the transient fallback.
    * - The mux selects and trim code reached the analog inputs wrongly.
      - The kit buffers were instanced with input and output swapped. The kit cell's first pin is its output X.
      - Buffers are instanced as output, input, vdd, vss.
