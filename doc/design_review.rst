@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time from the requirements and the plan alone, by working concrete cases through it. The first review found DR1 to DR7 and the plan was corrected for each. The second review added R1 and R2. The table keeps each failing case, its severity, the fix or the reason it stands open, and the test or run that covers it.
+The plan was reviewed twice before design work, each time from the requirements and the plan alone, by working concrete cases through it. The first review found DR1 to DR7 and the plan was corrected for each. The second review added R1 and R2. The first cut was then read as netlists and run logs and checked with runs that its own benches do not make, which found FC1 to FC11. The table keeps each failing case, its severity, the fix or the reason it stands open, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,59 @@ The plan was reviewed twice before design work, each time from the requirements 
      - high
      - The dummy was resized so that the pedestal is negative at fast_hot (about -31 to -40 mV), which keeps the hold-side junction at 184 mV of forward bias after the full fall. droop_mv now takes the worst of the still rail and the 1.32 to 1.08 V fall, measured after the capacitive step. The droop bench gives 0.523 mV at fast_hot on the schematic.
      - droop bench (droop_mv, droop_rail_full_fall_mv, forward_full_fall_mv) at every corner
+   * - FC1
+     - 8 mismatch samples at tt trimmed at cal_lo to about 1 mV reach 6.7 mV at 1.30 V. The channel slopes differ by about 2 % sigma, and the offset bench measured at cal_lo alone.
+     - high
+     - offset_mv is the worst over 1.08, 1.20 and 1.32 V at the picked code, each level with its own local slope. The devices that set the channel gain were resized from a one-device-at-a-time Pelgrom sweep (make vco-mismatch).
+     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at tt in sign-off, at slow_cold and fast_hot once outside CI (doc/notes/offset_bench.rst)
+   * - FC2
+     - Untrimmed offset sigma 12.5 mV at tt and 14.1 mV at slow_cold against a trim range of +-39 mV.
+     - medium
+     - The fixed-current units and the other devices that dominate were enlarged for a sigma of 9.5 mV at most.
+     - offset bench (offset_untrimmed_mv per sample), its sigma at three corners in doc/notes/offset_bench.rst
+   * - FC3
+     - The system bench has identical channels, so its search never meets a real offset in CI.
+     - medium
+     - make system-mismatch runs the whole-circuit bench on 3 fixed-seed mismatch samples at each corner from a configuration outside signoff/, with each sample's code beside the offset bench's code.
+     - the recorded make system-mismatch run
+   * - FC4
+     - The rings started only from an initial condition on an inner ring node, which an extracted netlist renames, and the system bench's operating point converged only through the transient fallback.
+     - high
+     - A stop device on n1 of each ring holds it while run (rst_n level-shifted) is low. No bench sets an initial condition. model/spice.py fails a run on an initial condition for a missing node or a transient operating point. The system bench sets rshunt=1e12 because the logic's outputs leave every mux path off at the operating point.
+     - system bench (startup_a_ns, startup_b_ns) at every corner; doc/notes/ring_startup.rst; tests/test_spice.py
+   * - FC5
+     - The sampler scales the input by 0.87 to 0.93 and delays the sampling instant by 165 to 228 ps, and the rail feeds through during hold.
+     - medium
+     - The sampler bench prints sampler_gain and aperture_ps per channel at every corner, beside the droop bench's feedthrough_pct. The model takes all three.
+     - sampler bench in sign-off; the model that takes the terms is not built yet (signoff/pending)
+   * - FC6
+     - The co-simulation wrapper's four output vectors were listed as a fault.
+     - none
+     - No change. The Icarus shim keeps the declared port order, and the row was dropped (doc/notes/rtl_cosim.rst).
+     - none needed
+   * - FC7
+     - Kvco falls by about a quarter across the rail, so a two-point line leaves a bow of about 4 mV between the calibration levels.
+     - medium
+     - The model's curvature term and its use in the estimator.
+     - open: the model bench and the datasheet's transfer plot that will cover it are not built yet (signoff/pending)
+   * - FC8
+     - A patch to cells/bosc_sampler.spice reaches no bench once bosc_core has its layout key.
+     - high
+     - The circuit fault moved to the mux (its rail NMOS written 4.8u instead of 48u), caught by tracking_bw. The sampler-well slip is now the layout fault, a patch to layout/core.py caught by LVS.
+     - the faults of signoff/bosc.toml and signoff/bosc_core.toml
+   * - FC9
+     - Thirteen levels of real 1 us counts make the model bench the longest job and count quantisation twice.
+     - medium
+     - Transistor frequencies over 25 ns after settling, compared unquantised as f x 1 us.
+     - open: the model bench that will cover it is not built yet (signoff/pending)
+   * - FC10
+     - A swapped sample order cannot fail the stationary known answers of the estimator.
+     - medium
+     - A cyclostationary known answer with a skew wider than one sample-time bin.
+     - open: the estimator and its tests are not built yet (signoff/pending)
+   * - FC11
+     - The flow's clocks miss the counter's divided clock and the clock crossing.
+     - medium
+     - A kit inverter after count[0] carries the divided clock, and clk, vco_a and vco_b are asynchronous groups.
+     - open: the flow script and its bench are not built yet (signoff/pending)
+
