@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff system pending clean
+.PHONY: all test unit signoff system pending clean layout layout-picture core-parasitics
 
-all: rtl-build
+all: rtl-build layout
 
 test: unit signoff pending
 
@@ -27,3 +27,4 @@ clean:
 	rm -rf build
 
 include $(wildcard sizing/*.mk)
+include layout/layout.mk

@@ -53,11 +53,11 @@ let pedestal = 1e6 + 0*vector(6)
 let pedestal_diff = 1e6 + 0*vector(3)
 let forward_full_fall_mv = 1e6
 let feedthrough_pct = 1e6
-let run = 0
+let trial = 0
 let slot = 0
-while run < 3
-  let start = starts[run]
-  let stop = stops[run]
+while trial < 3
+  let start = starts[trial]
+  let stop = stops[trial]
   alterparam rail_start = $&start
   alterparam rail_stop = $&stop
   alterparam level_b = $&start
@@ -65,30 +65,30 @@ while run < 3
   tran 50p 1015n 0 50p
 
   * droop over 1 us from 10 ns after sampling, past the fall and its capacitive step
-  meas tran level_a$&run find v(in_a) at=4.9n
-  meas tran level_b$&run find v(in_b) at=4.9n
-  meas tran held_a$&run find v(hold_a) at=9.9n
-  meas tran held_b$&run find v(hold_b) at=9.9n
-  meas tran moved_a$&run find v(in_a) at=15n
-  meas tran begin_a$&run find v(hold_a) at=15n
-  meas tran begin_b$&run find v(hold_b) at=15n
-  meas tran end_a$&run find v(hold_a) at=1015n
-  meas tran end_b$&run find v(hold_b) at=1015n
+  meas tran level_a$&trial find v(in_a) at=4.9n
+  meas tran level_b$&trial find v(in_b) at=4.9n
+  meas tran held_a$&trial find v(hold_a) at=9.9n
+  meas tran held_b$&trial find v(hold_b) at=9.9n
+  meas tran moved_a$&trial find v(in_a) at=15n
+  meas tran begin_a$&trial find v(hold_a) at=15n
+  meas tran begin_b$&trial find v(hold_b) at=15n
+  meas tran end_a$&trial find v(hold_a) at=1015n
+  meas tran end_b$&trial find v(hold_b) at=1015n
 
-  let pedestal[slot] = 1000*(held_a$&run - level_a$&run)
-  let droop[slot] = 1000*abs(end_a$&run - begin_a$&run)
+  let pedestal[slot] = 1000*(held_a$&trial - level_a$&trial)
+  let droop[slot] = 1000*abs(end_a$&trial - begin_a$&trial)
   let slot = slot + 1
-  let pedestal[slot] = 1000*(held_b$&run - level_b$&run)
-  let droop[slot] = 1000*abs(end_b$&run - begin_b$&run)
+  let pedestal[slot] = 1000*(held_b$&trial - level_b$&trial)
+  let droop[slot] = 1000*abs(end_b$&trial - begin_b$&trial)
   let slot = slot + 1
-  let pedestal_diff[run] = 1000*abs(held_a$&run - held_b$&run - level_a$&run + level_b$&run)
-  if run eq 0
-    let forward_full_fall_mv = 1000*(begin_a$&run - moved_a$&run)
+  let pedestal_diff[trial] = 1000*abs(held_a$&trial - held_b$&trial - level_a$&trial + level_b$&trial)
+  if trial eq 0
+    let forward_full_fall_mv = 1000*(begin_a$&trial - moved_a$&trial)
   end
-  if run eq 1
-    let feedthrough_pct = 100*(begin_a$&run - held_a$&run)/(moved_a$&run - level_a$&run)
+  if trial eq 1
+    let feedthrough_pct = 100*(begin_a$&trial - held_a$&trial)/(moved_a$&trial - level_a$&trial)
   end
-  let run = run + 1
+  let trial = trial + 1
 end
 
 let droop_mv = vecmax(droop)
