@@ -120,6 +120,7 @@ set num_threads=1
 save rst_n vco_a vco_b l_done l_cal_done i(vvddq) ca11 ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 cb11 cb10 cb9 cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
 + loa11 loa10 loa9 loa8 loa7 loa6 loa5 loa4 loa3 loa2 loa1 loa0 lob11 lob10 lob9 lob8 lob7 lob6 lob5 lob4 lob3 lob2 lob1 lob0
 + hia11 hia10 hia9 hia8 hia7 hia6 hia5 hia4 hia3 hia2 hia1 hia0 hib11 hib10 hib9 hib8 hib7 hib6 hib5 hib4 hib3 hib2 hib1 hib0
++ t0 t1 t2 t3 t4
 tran 50p 4520n
 let half_vdd = vd / 2
 
@@ -167,6 +168,14 @@ let step_up_counts = up_b - up_a
 let step_down_counts = down_b - down_a
 let step_counts = (step_up_counts - step_down_counts) / 2
 
+* code left by the calibration
+meas tran code_t0 find v(t0) at=4515n
+meas tran code_t1 find v(t1) at=4515n
+meas tran code_t2 find v(t2) at=4515n
+meas tran code_t3 find v(t3) at=4515n
+meas tran code_t4 find v(t4) at=4515n
+let trim_code = (code_t0 gt half_vdd) + 2*(code_t1 gt half_vdd) + 4*(code_t2 gt half_vdd) + 8*(code_t3 gt half_vdd) + 16*(code_t4 gt half_vdd)
+
 * ring start-up from reset release
 meas tran release when v(rst_n)=$&half_vdd rise=1
 meas tran first_a when v(vco_a)=$&half_vdd cross=1 td=$&release
@@ -184,6 +193,7 @@ echo "cal_residual_counts = $&cal_residual_counts"
 echo "step_up_counts = $&step_up_counts"
 echo "step_down_counts = $&step_down_counts"
 echo "step_counts = $&step_counts"
+echo "trim_code = $&trim_code"
 echo "iddq_ma = $&iddq_ma"
 echo "startup_a_ns = $&startup_a_ns"
 echo "startup_b_ns = $&startup_b_ns"
