@@ -1,6 +1,6 @@
 SAMPLER_RUN := build/sizing/sampler
 
-.PHONY: sampler-sizing sampler-tracking sampler-pedestal
+.PHONY: sampler-sizing sampler-tracking sampler-pedestal sampler-droop
 
 sampler-sizing:
 	@mkdir -p $(SAMPLER_RUN)
@@ -34,3 +34,18 @@ sampler-pedestal:
 	        grep '^Error' $$deck.log && exit 1; \
 	        grep -E '^(wdummy|wopen|wswitch) ' $$deck.log | sed "s/^/$$corner /"; \
 	    done
+
+# on the extracted core, so the layout is drawn and extracted first
+SAMPLER_CORNERS ?= tt slow_cold fast_hot
+
+sampler-droop: layout
+	signoff extract signoff/bosc_core.toml bosc_core
+	@for corner in $(SAMPLER_CORNERS); do \
+	    dir=$(SAMPLER_RUN)/droop_$$corner; mkdir -p $$dir; \
+	    cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit sizing/sampler_droop.sp build/extracted/bosc_core.spice $$dir/; \
+	    cp cells/bosc_mux.spice cells/bosc_levelup.spice cells/bosc_follower.spice cells/bosc_bias.spice $$dir/; \
+	    cp sizing/corner_$$corner.sp $$dir/corner.sp; \
+	    ( cd $$dir && PDK=ihp-sg13g2 ngspice -b sampler_droop.sp > sampler_droop.log 2>&1 ) || { tail -n 20 $$dir/sampler_droop.log; exit 1; }; \
+	    grep -E -q '^Error|failed' $$dir/sampler_droop.log && { grep -E '^Error|failed' $$dir/sampler_droop.log | head -n 5; exit 1; }; \
+	    grep ' pedestal_mv ' $$dir/sampler_droop.log | sed "s/^/$$corner /" || exit 1; \
+	done

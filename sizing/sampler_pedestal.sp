@@ -4,7 +4,7 @@ sampler pedestal and rail feedthrough versus dummy width
 .lib cornerRES.lib res_typ
 .temp 27
 .param vddq=3.3
-.param wdummy=8u wopen=2u wswitch=52u vin=1.2
+.param wdummy=7.5u wopen=2u wswitch=52u vin=1.2
 .include bosc_mux.spice
 .include bosc_follower.spice
 .include bosc_bias.spice
@@ -18,8 +18,6 @@ xn2 dgate gate vss vss sg13_hv_nmos w=4u l=0.6u ng=2
 xsw hold gate in in sg13_hv_pmos w={wswitch} l=0.5u ng=4
 xdm hold dgate hold hold sg13_hv_pmos w={wdummy} l=0.5u ng=1
 xch hold vss cap_cmim w=8.16u l=8.16u
-xcwi in vss cparasitic c={8f*wswitch/52u}
-xcwh hold vss cparasitic c=10f
 .ends
 
 * rail steps down 100 mV at 20 ns, during hold
@@ -41,7 +39,7 @@ xwout out 0 cparasitic c=10f
 .control
 set num_threads=1
 save in hold
-foreach width 6u 7u 8u 9u 10u
+foreach width 6u 7u 7.5u 8u 9u
   foreach level 1.08 1.20 1.32
     alterparam wdummy=$width
     alterparam vin=$level
@@ -58,7 +56,7 @@ foreach width 6u 7u 8u 9u 10u
 end
 
 * spread of the pedestal over the rail against the opening edge
-alterparam wdummy=8u
+alterparam wdummy=7.5u
 foreach width 16u 8u 4u 2u 1u
   foreach level 1.08 1.32
     alterparam wopen=$width
@@ -76,7 +74,7 @@ end
 alterparam wopen=2u
 alterparam vin=1.2
 foreach width 44u 52u 64u
-  let dummy = $width*8/52
+  let dummy = $width*7.5/52
   alterparam wswitch=$width
   alterparam wdummy=$&dummy
   reset

@@ -3,7 +3,7 @@ Sampler and track path
 
 bosc_sampler is a PMOS switch (52u/0.5u, four fingers with the two hold-side
 drains inside) whose n-well is tied to in, a 100 fF cap_cmim from hold to vss and
-a PMOS dummy (8u/0.5u) on hold in its own n-well tied to hold. Two VDDQ inverters
+a PMOS dummy (7.5u/0.5u) on hold in its own n-well tied to hold. Two VDDQ inverters
 in series drive them. The first drives the switch gate, the second drives the
 dummy gate, so the dummy turns on only after the switch gate has passed the second
 inverter's threshold and the switch has opened.
@@ -18,9 +18,11 @@ bandwidth through it.
 The dummy is much smaller than half the switch. In track its gate sits at vddq
 over a well at the hold level, so it is accumulated, and in hold it is inverted.
 The full vddq swing therefore moves its whole oxide charge off hold, while the
-switch leaves only a small part of its channel charge there. The width was set by
-the pedestal sweep and not by the half-size rule. The earlier 26u dummy gave a
-pedestal of about -625 mV at fast_hot and put 54 fF on hold.
+switch leaves only a small part of its channel charge there. The width is set on
+the extracted core and not by the half-size rule, because the extracted pedestal
+at fast_hot reads about 45 mV more negative than the schematic (Hold droop on the
+extracted core, section Pedestal on the extracted core). The earlier 26u dummy
+gave a pedestal of about -625 mV at fast_hot and put 54 fF on hold.
 
 bosc_mux carries the path on 48u/0.6u NMOS devices, gates driven to vddq. The
 PMOS devices stay at 2u with their wells at vddq.
@@ -28,8 +30,9 @@ PMOS devices stay at 2u with their wells at vddq.
 Sizing
 ------
 
-The decks are run by make targets in sizing/sampler.mk on the schematic. Logs go
-to build/sizing/sampler/.
+The decks are run by make targets in sizing/sampler.mk, on the schematic except
+sampler-droop, which draws and extracts the core first. Logs go to
+build/sizing/sampler/.
 
 ==================  ===================  =================================================
 Target              Deck                 Sweep
@@ -43,21 +46,27 @@ sampler-tracking    sampler_tracking.sp  AC bandwidth against switch, gate pull-
 sampler-pedestal    sampler_pedestal.sp  pedestal and feedthrough against dummy width,
                                          gate pull-up width and switch width, at tt,
                                          slow_cold and fast_hot
+sampler-droop       sampler_droop.sp     pedestal, hold settling and follower gate
+                                         current on the extracted core, against the
+                                         follower, at tt, slow_cold and fast_hot
 ==================  ===================  =================================================
 
-The pedestal moves by about -40 mV for each micron of dummy width (-33 mV at
-slow_cold, -45 mV at fast_hot). With the 8u dummy and the 2u pull-up it reads:
+On the schematic the pedestal moves by about -40 mV for each micron of dummy width
+(-34 mV at slow_cold, -49 mV at fast_hot). With the 7.5u dummy and the 2u pull-up,
+`make sampler-pedestal` and `make sampler-droop` read:
 
-===========  ==============  =========================
-Corner       Pedestal        Feedthrough (1.20 V)
-===========  ==============  =========================
-tt           -10 to -14 mV   6.7 %
-slow_cold    0 to +2 mV      6.6 %
-fast_hot     -31 to -40 mV   7.0 %
-===========  ==============  =========================
+===========  ====================  ====================  =====================
+Corner       Pedestal, schematic   Pedestal, extracted   Feedthrough (1.20 V),
+                                                         schematic
+===========  ====================  ====================  =====================
+tt           +4 to +9 mV           -26 to -33 mV         7.3 %
+slow_cold    +16 to +18 mV         -14 to -25 mV         7.1 %
+fast_hot     -10 to -20 mV         -45 to -48 mV         7.6 %
+===========  ====================  ====================  =====================
 
-The range covers the rail at 1.08, 1.20 and 1.32 V. With a 16u pull-up the
-pedestal spreads over 65 mV across the rail at tt, against 4 mV at 2u. The fast_hot
+The range covers the rail at 1.08, 1.20 and 1.32 V on the schematic, and 1.08 and
+1.32 V with both channels on the extracted core. With a 16u pull-up the
+pedestal spreads over 69 mV across the rail at tt, against 5 mV at 2u. The fast_hot
 pedestal is left negative on purpose. A negative pedestal reverse-biases the
 switch's hold-side drain against the well at in, which offsets part of the forward
 bias when the rail falls during hold.
@@ -93,7 +102,9 @@ fails also fails its row.
 Results
 -------
 
-From `signoff sim signoff/bosc.toml tracking` and `... droop` on the schematic:
+From `signoff sim signoff/bosc.toml tracking` and `... droop` on the first-cut
+schematic, with the 8u dummy, the sampler's wire loads and the 4u/1u follower. The
+extracted core's droop figures are in Hold droop on the extracted core.
 
 =========================  =========  =========  =========
 Figure                     tt         slow_cold  fast_hot
@@ -132,11 +143,13 @@ width trades it against feedthrough, because both grow with the switch width ove
 the hold capacitance. The kit's junction estimate gives the hold-side drains about
 0.19 um2 per micron of width, about 10 fF at 52u, against about 150 fF on hold
 when the switch is open. A 64u switch reaches 1.247 GHz in sampler_tracking but
-raises the feedthrough to 7.6 to 8.0 % (sampler_pedestal). The 52u switch keeps
-the 550 ohm budget and the feedthrough near 7 %.
+raises the feedthrough to 8.3 to 8.6 % (sampler_pedestal). The 52u switch keeps
+the 550 ohm budget and the feedthrough near 7 % on the schematic.
 
-Feedthrough is 6.5 to 7.1 % against the 5 % target at every corner. At a Kvco of
-250 MHz/V a 100 mV step still gives 23 counts in 1 us.
+Feedthrough is 7.1 to 7.6 % on the schematic and about 11 % on the extracted core
+against the 5 % target at every corner. The extracted hold node carries 3.1 fF of
+wiring to in, mostly between the switch's own interleaved Metal1 strips. At a Kvco
+of 250 MHz/V a 100 mV step still gives 22 counts in 1 us at 11 %.
 
 The mux node is about twice its budget. The selected NMOS puts about 65 fF on it,
 each deselected leg about 23 fF, and the switch's own half channel and in-side
@@ -146,5 +159,7 @@ The droop bench runs longer than 3 minutes. Nearly all of its time goes to the t
 oscillating VCOs, and five 1 us holds (three still levels and two falls) need at
 least three runs of two channels.
 
-Not run yet: mismatch, the samp fall times of 50 and 300 ps, the corner crossings
-and the extracted core.
+hold_droop is not met on the extracted core (Hold droop on the extracted core).
+
+Not run yet: mismatch, the samp fall times of 50 and 300 ps and the corner
+crossings.
