@@ -159,3 +159,8 @@ The fix lies in the follower. A 16u/1u source device keeps the gate area that th
 offset needs, and the droop bench then gives 0.81 mV, with 0.10 mV with the rail
 still. It also lowers vctl at 1.08 V from 2.05 V to 1.75 V at fast_hot, which
 moves the VCO's operating point.
+
+Fix
+---
+
+The follower went back to its first-cut 4u/1u with a 2u/2u source. Its own offset is trimmed out at cal_lo, so the larger follower bought only untrimmed offset. With it, `signoff sim signoff/bosc.toml droop --corner fast_hot` on the extracted core gives droop_mv 0.521 mV, droop_still_mv 0.026 mV and droop_rail_fall_mv 0.093 mV, with a pedestal of -64 mV at 1.32 V.
