@@ -31,7 +31,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - Droop at fast_hot and 1.32 V. A dummy driven by samp itself turns on before the switch opens, and the uncancelled pedestal forward-biases the hold-side junction at 105 C.
      - high
      - Two inverters in series, the second driving the dummy, so the dummy turns on after the switch has opened. Pedestal of 60 mV at most.
-     - droop bench (pedestal_mv, droop_rail_fall_mv) at fast_hot in sign-off, and by hand at tt and slow_cold. The runs with samp fall times of 50 and 300 ps have not been made and are listed in signoff/pending.
+     - droop bench (pedestal_mv, droop_rail_fall_mv) at fast_hot in sign-off, and by hand at tt and slow_cold. The runs with samp fall times of 50 and 300 ps were made once at fast_hot on the schematic (make droop-edges, doc/notes/droop_edges.rst).
    * - DR5
      - The search truncates, and at 200 ns windows ties are common and were always broken one way.
      - high
@@ -40,8 +40,8 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - DR6
      - Extracted core with both channels on cal_lo. Interleaved ring stages couple 0.3 to 1.2 fF between the rings and pull them into lock over 2 to 8 trim steps.
      - high
-     - Only the DC matching devices and the hold capacitors are interleaved. Each ring is one group in its own n-well and guard ring, with a grounded shield between the two.
-     - open: the core is not drawn yet. The pulling bench on the extracted core covers it and is listed in signoff/pending.
+     - Only the DC matching devices and the hold capacitors are interleaved. Each ring is one group in its own n-well and guard ring, with a grounded shield between the two. A fixed 10 ps step in the pulling bench keeps ngspice's shared time points from pulling the rings together.
+     - pulling bench on the extracted core (lock_mv, held to 1.25 mV by the row pulling_lock, and split_error_pct) at every corner; the extracted coupling between ring nodes of the two channels is below 0.001 fF (make core-parasitics)
    * - DR7
      - CI time. Offset, system, model, flow, the core's configuration and four faults come to 210 to 250 core-minutes against 240.
      - medium
@@ -55,7 +55,7 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - R2
      - fast_hot, a channel samples 1.32 V and the rail then falls to 1.08 V for the whole 1 us hold. The switch's well follows the rail, so the hold-side junction is forward-biased by up to 0.29 V.
      - high
-     - The dummy was resized so that the pedestal is negative at fast_hot (about -31 to -40 mV), which keeps the hold-side junction at 184 mV of forward bias after the full fall. droop_mv now takes the worst of the still rail and the 1.32 to 1.08 V fall, measured after the capacitive step. The droop bench gives 0.523 mV at fast_hot on the schematic.
+     - The dummy was resized so that the pedestal is negative at fast_hot (about -31 to -40 mV), which keeps the hold-side junction at 184 mV of forward bias after the full fall. droop_mv now takes the worst of the still rail and the 1.32 to 1.08 V fall, measured after the capacitive step. The droop bench gave 0.523 mV at fast_hot on the first-cut schematic. On the extracted core the dummy is 7.5u and the follower is back at 4u/1u, because a larger follower settled slowly enough to pull hold by 2.4 mV, and the droop bench gives 0.521 mV at fast_hot (doc/notes/sampler_droop.rst).
      - droop bench (droop_mv, droop_rail_full_fall_mv, forward_full_fall_mv) at every corner
    * - FC1
      - 8 mismatch samples at tt trimmed at cal_lo to about 1 mV reach 6.7 mV at 1.30 V. The channel slopes differ by about 2 % sigma, and the offset bench measured at cal_lo alone.
