@@ -1,9 +1,9 @@
 * bosc_trimdac
 .subckt bosc_trimdac t0 t1 t2 t3 t4 half iout vbp vbn vddq vss
 * Every pmos here is built from 0.5 um fingers at lref on vbp, so lref alone sets Iu and
-* four fingers source 16 units. lref 13.45u gives 98.1 na against a target of 98.1 na at tt
+* four fingers source 16 units. lref 13.65u gives 96.8 na against a target of 96.7 na at tt
 * (trimdac-sizing, schematic).
-.param lref=13.45u
+.param lref=13.65u
 
 * reference
 xpr ref vbp vddq vddq sg13_hv_pmos w=48u l={lref} ng=96 ; 38 ua, worst 0.09 step from 50 ns on at slow_cold where 64 fingers left 0.26 (trimdac-settling)

@@ -2,20 +2,22 @@
 .subckt bosc_vco vctl itrim osc run vbp vddq vss
 
 * v-to-i
-xvi itrim vctl src vss sg13_hv_nmos w=8u l=1u ng=2 ; gm r 5.5, gm r/(1 + n gm r) 0.72 at tt (vco_vtoi trial 2)
-xrd src vss vss rppd w=1u l=70u b=0 ; 18 kohm, 56 ua and 39.5 us from hold at 1.20 v, tt (vco_vtoi)
+xvi itrim vctl src vss sg13_hv_nmos w=16u l=2u ng=4 ; 1.30 mv offset per sigma, 2.60 at 8u/1u; same w/l keeps gm r (vco-mismatch)
+xrd src vss vss rppd w=2u l=140u b=0 ; 18 kohm, 38.7 us from hold at cal_lo, tt (trimdac-sizing); 1.16 mv per sigma, 2.43 at 1u/70u (vco-mismatch)
 
 * fixed current
 * Three bias units take 30 ua of the 56 ua at tt, so xpd carries 26 ua at every corner
 * (vco_vtoi). Their mismatch adds to the untrimmed offset.
-xf1 itrim vbp vddq vddq sg13_hv_pmos w=2u l=2u ng=1
-xf2 itrim vbp vddq vddq sg13_hv_pmos w=2u l=2u ng=1
-xf3 itrim vbp vddq vddq sg13_hv_pmos w=2u l=2u ng=1
+xf1 itrim vbp vddq vddq sg13_hv_pmos w=4.3u l=4u ng=1 ; 0.78 mv per sigma, 1.56 at 2u/2u (vco-mismatch); 4.3u gives a 2u/2u unit's 10 ua (bias-sizing)
+xf2 itrim vbp vddq vddq sg13_hv_pmos w=4.3u l=4u ng=1 ; as xf1
+xf3 itrim vbp vddq vddq sg13_hv_pmos w=4.3u l=4u ng=1 ; as xf1
 
 * starving mirrors
+* Every starver keeps its 8u/2u or 4u/2u: more channel area on ps or ns shares charge into the
+* ring node and the stage stops being current-limited (vco-mismatch trials E2, E3, F).
 xpd itrim itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; 13.8 mhz/ua from 20 to 30 ua at tt, 2u/1u gives 6.9 (vco_ring)
-xpm nb itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
-xnd nb nb vss vss sg13_hv_nmos w=4u l=2u ng=1
+xpm nb itrim vddq vddq sg13_hv_pmos w=16u l=2u ng=2 ; twice xpd, 26 ua more, so xnd can be twice a starver
+xnd nb nb vss vss sg13_hv_nmos w=8u l=2u ng=2 ; the largest gain term: 1.47 mv over the rail per sigma, 2.07 at 4u (vco-mismatch)
 
 * ring
 xps1 ps1 itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
@@ -55,11 +57,4 @@ xpb buf n5 vddq vddq sg13_hv_pmos w=1u l=0.5u ng=1
 xnb buf n5 vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xpo osc buf vddq vddq sg13_hv_pmos w=4u l=0.5u ng=2 ; 0.12 ns down-shifter edges at 406 mhz, slow_cold; 8u/4u drew 38 ua more (one-off vco_ring runs)
 xno osc buf vss vss sg13_hv_nmos w=2u l=0.6u ng=1
-
-* ring wire loads
-xw1 n1 vss cparasitic c=2f
-xw2 n2 vss cparasitic c=2f
-xw3 n3 vss cparasitic c=2f
-xw4 n4 vss cparasitic c=2f
-xw5 n5 vss cparasitic c=2f
 .ends

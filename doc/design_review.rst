@@ -31,7 +31,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - Droop at fast_hot and 1.32 V. A dummy driven by samp itself turns on before the switch opens, and the uncancelled pedestal forward-biases the hold-side junction at 105 C.
      - high
      - Two inverters in series, the second driving the dummy, so the dummy turns on after the switch has opened. Pedestal of 60 mV at most.
-     - droop bench (pedestal_mv, droop_rail_fall_mv) at fast_hot in sign-off, and by hand at tt and slow_cold. The runs with samp fall times of 50 and 300 ps were made once at fast_hot on the schematic (make droop-edges, doc/notes/droop_edges.rst).
+     - droop bench (pedestal_mv, droop_rail_fall_mv) at fast_hot in sign-off, and by hand at tt and slow_cold. The runs with samp fall times of 50 and 300 ps were made once at fast_hot on the schematic (make droop-edges, doc/notes/droop_edges.rst) and gave 1.45 to 1.65 mV with the 8u/2u follower that has since been replaced. They have not been rerun (signoff/pending).
    * - DR5
      - The search truncates, and at 200 ns windows ties are common and were always broken one way.
      - high

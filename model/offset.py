@@ -1,4 +1,4 @@
-"""Channel offset before and after the 4 us trim search, one mismatch sample on transistors."""
+"""Channel offset before and after the 4 us trim search, over the rail, one mismatch sample on transistors."""
 
 import math
 import random
@@ -11,13 +11,23 @@ from model import calibration, spice
 CAL_LO = 1.12
 CAL_HI = 1.28
 RAIL = 1.20
+RAIL_LEVELS = (1.08, 1.20, 1.32)
 GAIN_STEP = 0.02
 WINDOW_S = 4e-6
 
-FIRST_SAMPLE_NS = 5.0
+# each level's slope comes from one gain step to its partner; 1.10 serves 1.08 and cal_lo
+SLOPE_PARTNERS = {1.08: 1.10, CAL_LO: 1.10, 1.20: 1.22, 1.32: 1.30}
+
+# Levels of the run at the picked code. The run opens on a partner, because B's trim current is
+# still settling by a few 0.1 MHz 50 ns after the start, and partners take the large steps.
+RAIL_RUN = (1.10, CAL_LO, 1.08, 1.22, 1.20, 1.30, 1.32)
+
+FIRST_SAMPLE_NS = 2.0
 TRACK_NS = 10.0
-SAMPLE_SETTLE_NS = 35.0
-MEASURE_NS = 25.0
+SAMPLE_SETTLE_NS = 22.0
+LEVEL_SETTLE_NS = 30.0
+STEP_SETTLE_NS = 25.0
+MEASURE_NS = 22.0
 EDGE_NS = 0.1
 MIN_PERIODS = 3
 A_DRIFT = 2e-3
@@ -57,6 +67,11 @@ rsamp samp_source samp 50
 xafe rail cal_lo cal_hi samp samp sel_rail sel_lo sel_hi t0 t1 t2 t3 t4 half rst_n vco_a vco_b
 + vdd vddq 0 bosc_afe
 
+* A 1 Tohm shunt on every node lets the operating point of some mismatch samples converge at
+* slow_cold, where nodes held only by off devices leak next to nothing; without it ngspice
+* falls back to a transient operating point. It draws 1 pA per volt.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -75,6 +90,11 @@ class Window:
     half: bool
     start_ns: float
     end_ns: float
+
+
+def settle_ns(step):
+    """Settling after a level change; the V-to-I and mirrors settle with a time constant near 8 ns."""
+    return STEP_SETTLE_NS if abs(step) <= GAIN_STEP + 1e-9 else LEVEL_SETTLE_NS
 
 
 def schedule(points):
@@ -98,11 +118,16 @@ def schedule(points):
         if number:
             samp_pwl += [(time, 0), (time + EDGE_NS, 1), (time + TRACK_NS, 1), (time + TRACK_NS + EDGE_NS, 0)]
             level_pwl += [(time, level), (time + EDGE_NS, new_level)]
-            time += TRACK_NS + EDGE_NS + SAMPLE_SETTLE_NS
+            time += TRACK_NS + EDGE_NS + settle_ns(new_level - level)
         level = new_level
         windows.append(Window(level, bool(half), time, time + MEASURE_NS))
         time += MEASURE_NS
     return windows, {"level": level_pwl, "half": half_pwl, "samp": samp_pwl}
+
+
+def rail_points():
+    """The run at the picked code with half high."""
+    return [(level, True) for level in RAIL_RUN]
 
 
 def pwl(corners, scale=""):
@@ -188,17 +213,20 @@ class Sample:
         for number, window in enumerate(windows):
             start, end = window.start_ns * 1e-9, window.end_ns * 1e-9
             pair = (frequency(rising_a, start, end), frequency(rising_b, start, end))
-            self.results[code, window.level, window.half] = pair
-            if number == 0:
+            self.results[code, round(window.level, 6), window.half] = pair
+            if number == 0 and math.isclose(window.level, CAL_LO):
                 self.check_same_a(pair[0])
 
     def frequencies(self, code, half, level=CAL_LO):
-        if (code, level, half) not in self.results:
+        key = (code, round(level, 6), half)
+        if key not in self.results:
             self.simulate(code, [(level, half)])
-        return self.results[code, level, half]
+        return self.results[key]
 
     def check_same_a(self, frequency_hz):
-        # A moves with B's code by a few 100 ppm through the bias, far less than another mismatch draw
+        # A moves with B's code by a few 100 ppm through the bias, far less than another mismatch
+        # draw. Only windows that open a run at cal_lo are compared, because a level reached by a
+        # step is still settling by about 0.1 %.
         if self.frequency_a is None:
             self.frequency_a = frequency_hz
         self.largest_move = max(self.largest_move, abs(frequency_hz / self.frequency_a - 1))
@@ -206,29 +234,47 @@ class Sample:
             raise spice.SimulationError(f"channel A moved between runs: {self.frequency_a:.6e} and {frequency_hz:.6e} Hz")
 
 
-def gain(sample):
-    """Mean of both channels' Hz per volt at cal_lo, trim at mid code."""
-    low_a, low_b = sample.frequencies(calibration.CODE_MID, False)
-    high_a, high_b = sample.frequencies(calibration.CODE_MID, False, CAL_LO + GAIN_STEP)
-    slope = 0.5 * ((high_a - low_a) + (high_b - low_b)) / GAIN_STEP
+def local_slope(sample, code, half, level):
+    """Mean of both channels' Hz per volt over the gain step from level to its partner."""
+    partner = SLOPE_PARTNERS[level]
+    low_a, low_b = sample.frequencies(code, half, level)
+    high_a, high_b = sample.frequencies(code, half, partner)
+    slope = 0.5 * ((high_a - low_a) + (high_b - low_b)) / (partner - level)
     if not slope > 0:
-        raise spice.SimulationError(f"channel gain {slope} Hz/V is not positive")
+        raise spice.SimulationError(f"channel gain {slope} Hz/V at {level} V is not positive")
     return slope
 
 
-def difference(sample, code, half):
-    frequency_a, frequency_b = sample.frequencies(code, half)
+def difference(sample, code, half, level=CAL_LO):
+    frequency_a, frequency_b = sample.frequencies(code, half, level)
     return frequency_b - frequency_a
 
 
-def input_referred(sample, code, half, slope):
-    return difference(sample, code, half) / slope
+def input_referred(sample, code, half, level, slope):
+    return difference(sample, code, half, level) / slope
+
+
+def gain_mismatch(sample, code, half):
+    """B's gain less A's in percent of their mean, over the rail from its lowest to its highest level."""
+    low, high = min(RAIL_LEVELS), max(RAIL_LEVELS)
+    low_a, low_b = sample.frequencies(code, half, low)
+    high_a, high_b = sample.frequencies(code, half, high)
+    gain_a, gain_b = high_a - low_a, high_b - low_b
+    if not (gain_a > 0 and gain_b > 0):
+        raise spice.SimulationError(f"a channel's frequency falls from {low} to {high} V")
+    return 200 * (gain_b - gain_a) / (gain_b + gain_a)
+
+
+def worst(offsets):
+    """The offset of largest magnitude, with its sign."""
+    if not offsets:
+        raise ValueError("no offsets to compare")
+    return max(offsets, key=abs)
 
 
 def measure(sample, seed):
     """The sequencer's search on one sample; returns the figures by name and the search's conversions."""
-    sample.simulate(calibration.CODE_MID, [(CAL_LO, False), (CAL_LO + GAIN_STEP, False)])
-    slope = gain(sample)
+    sample.simulate(calibration.CODE_MID, [(CAL_LO, False)])
 
     # B's ring moves A slightly through the shared bias, so B is counted as the difference of one run
     phases = random.Random(seed)
@@ -237,17 +283,30 @@ def measure(sample, seed):
         lambda visited, half: sample.frequency_a + difference(sample, visited, half),
         WINDOW_S, lambda: (phases.random(), phases.random()))
 
-    untrimmed = input_referred(sample, calibration.CODE_MID, False, slope)
-    residual = input_referred(sample, code, True, slope)
-    half_step = residual - input_referred(sample, code, False, slope)
+    # the picked code with half high, as from conversion 6 on, at every level in one run
+    sample.simulate(code, rail_points())
+    slopes = {level: local_slope(sample, code, True, level) for level in SLOPE_PARTNERS}
+    offsets = {level: input_referred(sample, code, True, level, slopes[level]) for level in SLOPE_PARTNERS}
+    rail = worst([offsets[level] for level in RAIL_LEVELS])
+
+    untrimmed = input_referred(sample, calibration.CODE_MID, False, CAL_LO, slopes[CAL_LO])
+    half_step = offsets[CAL_LO] - input_referred(sample, code, False, CAL_LO, slopes[CAL_LO])
+    mismatch = gain_mismatch(sample, code, True)
     figures = {
         "trim_code": code,
-        "offset_mv": abs(residual) * 1e3,
-        "residual_mv": residual * 1e3,
+        "offset_mv": abs(rail) * 1e3,
+        "offset_low_mv": offsets[1.08] * 1e3,
+        "offset_mid_mv": offsets[1.20] * 1e3,
+        "offset_high_mv": offsets[1.32] * 1e3,
+        "offset_cal_mv": abs(offsets[CAL_LO]) * 1e3,
+        "residual_mv": offsets[CAL_LO] * 1e3,
+        "gain_mismatch_pct": mismatch,
+        "gain_mismatch_abs_pct": abs(mismatch),
         "offset_untrimmed_mv": abs(untrimmed) * 1e3,
         "untrimmed_signed_mv": untrimmed * 1e3,
         "half_step_mv": half_step * 1e3,
-        "kvco_mhz_per_v": slope / 1e6,
+        "kvco_mhz_per_v": slopes[CAL_LO] / 1e6,
+        "kvco_high_mhz_per_v": slopes[1.32] / 1e6,
         "f_a_mhz": sample.frequency_a / 1e6,
         "a_moved_ppm": sample.largest_move * 1e6,
     }

@@ -15,6 +15,13 @@ xf hold vctl vbp vddq 0 bosc_follower
 vrun run 0 pwl(0 0 1n 0 1.1n {vddq})
 xv vctl itrim osc run vbp vddq 0 bosc_vco
 xwire itrim 0 cparasitic c=15f
+
+* estimated ring wire loads, left out of the cell once its layout is extracted
+xw1 xv.n1 0 cparasitic c=2f
+xw2 xv.n2 0 cparasitic c=2f
+xw3 xv.n3 0 cparasitic c=2f
+xw4 xv.n4 0 cparasitic c=2f
+xw5 xv.n5 0 cparasitic c=2f
 vsense itrim iout 0
 
 * code sequence, one change every 200 ns

@@ -60,6 +60,12 @@ x4 itrim4 osc4 vddq4 0 trial wst=8u lst=2u wip=0.5u
 vctl vctl 0 0
 vrun5 run5 0 pwl(0 0 1n 0 1.1n {vddq})
 x5 vctl itrim5 osc5 run5 vddq5 vddq5 0 bosc_vco
+* estimated ring wire loads, left out of the cell once its layout is extracted
+x5w1 x5.n1 0 cparasitic c=2f
+x5w2 x5.n2 0 cparasitic c=2f
+x5w3 x5.n3 0 cparasitic c=2f
+x5w4 x5.n4 0 cparasitic c=2f
+x5w5 x5.n5 0 cparasitic c=2f
 
 * output wire and down-shifter
 xl1 osc1 0 cparasitic c=10f

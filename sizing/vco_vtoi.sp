@@ -17,9 +17,9 @@ vd4 d4 0 2.0
 vd5 d5 0 2.0
 vdf df 0 2.0
 
-* trials: nmos 4u, 8u, 16u at l=1u on rppd l=70u, then 8u on 60u and 80u
-xn1 d1 vctl s1 0 sg13_hv_nmos w=4u l=1u ng=2
-xr1 s1 0 0 rppd w=1u l=70u b=0
+* trials: 16u/2u on rppd 2u/140u, nmos 8u, 16u at l=1u on rppd 1u/70u, then 8u on 60u and 80u
+xn1 d1 vctl s1 0 sg13_hv_nmos w=16u l=2u ng=4
+xr1 s1 0 0 rppd w=2u l=140u b=0
 xn2 d2 vctl s2 0 sg13_hv_nmos w=8u l=1u ng=2
 xr2 s2 0 0 rppd w=1u l=70u b=0
 xn3 d3 vctl s3 0 sg13_hv_nmos w=16u l=1u ng=4
@@ -30,9 +30,9 @@ xn5 d5 vctl s5 0 sg13_hv_nmos w=8u l=1u ng=2
 xr5 s5 0 0 rppd w=1u l=80u b=0
 
 * three fixed-current units
-xf1 df vbp vddq vddq sg13_hv_pmos w=2u l=2u ng=1
-xf2 df vbp vddq vddq sg13_hv_pmos w=2u l=2u ng=1
-xf3 df vbp vddq vddq sg13_hv_pmos w=2u l=2u ng=1
+xf1 df vbp vddq vddq sg13_hv_pmos w=4.3u l=4u ng=1
+xf2 df vbp vddq vddq sg13_hv_pmos w=4.3u l=4u ng=1
+xf3 df vbp vddq vddq sg13_hv_pmos w=4.3u l=4u ng=1
 
 .control
 set num_threads=1

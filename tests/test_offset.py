@@ -60,11 +60,33 @@ def test_bad_waveform_file_fails(name):
 def test_schedule_samples_again_for_a_new_level():
     windows, sources = offset.schedule([(offset.CAL_LO, False), (offset.CAL_LO + offset.GAIN_STEP, False)])
     first = offset.FIRST_SAMPLE_NS + offset.EDGE_NS + offset.SAMPLE_SETTLE_NS
-    second = first + offset.MEASURE_NS + offset.TRACK_NS + offset.EDGE_NS + offset.SAMPLE_SETTLE_NS
+    second = first + offset.MEASURE_NS + offset.TRACK_NS + offset.EDGE_NS + offset.STEP_SETTLE_NS
     assert [window.start_ns for window in windows] == pytest.approx([first, second])
     assert [window.end_ns - window.start_ns for window in windows] == pytest.approx([offset.MEASURE_NS] * 2)
     assert [value for _, value in sources["samp"]] == [1, 1, 0, 0, 1, 1, 0]
     assert sources["level"][-1][1] == offset.CAL_LO + offset.GAIN_STEP
+
+
+@pytest.mark.parametrize("step", [-0.04, 0.08])
+def test_schedule_settles_longer_after_a_large_step(step):
+    windows, _ = offset.schedule([(offset.CAL_LO, True), (offset.CAL_LO + step, True)])
+    gap = windows[1].start_ns - windows[0].end_ns
+    assert gap == pytest.approx(offset.TRACK_NS + offset.EDGE_NS + offset.LEVEL_SETTLE_NS)
+    assert offset.LEVEL_SETTLE_NS > offset.STEP_SETTLE_NS
+
+
+def test_rail_run_holds_every_level_and_partner_with_half_high():
+    points = offset.rail_points()
+    levels = [level for level, _ in points]
+    assert all(half for _, half in points)
+    assert set(offset.SLOPE_PARTNERS) | set(offset.SLOPE_PARTNERS.values()) == set(levels)
+    assert set(offset.RAIL_LEVELS) <= set(offset.SLOPE_PARTNERS)
+    for level, partner in offset.SLOPE_PARTNERS.items():
+        assert abs(partner - level) == pytest.approx(offset.GAIN_STEP)
+        # no offset is taken in the window that opens the run
+        assert levels.index(level) > 0
+    for level in (offset.CAL_LO, 1.20, 1.32):
+        assert abs(level - levels[levels.index(level) - 1]) == pytest.approx(offset.GAIN_STEP)
 
 
 def test_schedule_holds_half_from_the_start():
@@ -137,19 +159,31 @@ def test_moved_channel_a_fails(moved):
 
 
 class LinearSample:
-    """Channel B reaches A at the code match; both channels move with the level at the same gain."""
+    """Channel B reaches A at the code match at cal_lo; B's gain is A's times (1 + gain_error)."""
 
-    def __init__(self, match):
+    def __init__(self, match, gain_error=0.0):
         self.match = match
+        self.gain_error = gain_error
         self.frequency_a = None
         self.largest_move = 0.0
+        self.runs = []
 
     def simulate(self, code, points):
         self.frequency_a = FREQUENCY_A
+        self.runs.append((code, points))
 
     def frequencies(self, code, half, level=offset.CAL_LO):
-        frequency_a = FREQUENCY_A + GAIN_HZ_PER_V * (level - offset.CAL_LO)
-        return frequency_a, frequency_a + GAIN_HZ_PER_V * STEP_V * (code + 0.5 * half - self.match)
+        rise = level - offset.CAL_LO
+        frequency_a = FREQUENCY_A + GAIN_HZ_PER_V * rise
+        trim = GAIN_HZ_PER_V * STEP_V * (code + 0.5 * half - self.match)
+        return frequency_a, frequency_a + GAIN_HZ_PER_V * self.gain_error * rise + trim
+
+
+def expected_mv(sample, code, level):
+    """Input-referred offset at a level: B's extra gain and the trim residual over the mean slope."""
+    rise = level - offset.CAL_LO
+    residual = STEP_V * (code + 0.5 - sample.match)
+    return (sample.gain_error * rise + residual) / (1 + sample.gain_error / 2) * 1e3
 
 
 @pytest.mark.parametrize("match, code", [(9.3, 9), (22.6, 22)])
@@ -158,18 +192,70 @@ def test_search_rounds_and_keeps_the_sign(match, code):
     residual_steps = code + 0.5 - match
     assert figures["trim_code"] == code
     assert figures["residual_mv"] == pytest.approx(residual_steps * STEP_V * 1e3, rel=1e-6)
-    assert figures["offset_mv"] == pytest.approx(abs(figures["residual_mv"]))
+    assert figures["offset_cal_mv"] == pytest.approx(abs(figures["residual_mv"]))
     assert figures["untrimmed_signed_mv"] == pytest.approx((16 - match) * STEP_V * 1e3, rel=1e-6)
     assert figures["half_step_mv"] == pytest.approx(STEP_V / 2 * 1e3, rel=1e-6)
     assert figures["kvco_mhz_per_v"] == pytest.approx(GAIN_HZ_PER_V / 1e6, rel=1e-6)
     assert trace[0][0] == calibration.CODE_MID
 
 
+def test_picked_code_runs_once_over_the_rail_with_half_high():
+    sample = LinearSample(9.3)
+    figures, _ = offset.measure(sample, 3)
+    assert sample.runs[0] == (calibration.CODE_MID, [(offset.CAL_LO, False)])
+    assert sample.runs[-1] == (figures["trim_code"], offset.rail_points())
+
+
+@pytest.mark.parametrize("gain_error, high_mv", [(0.02, 4.5 / 1.01), (-0.02, 3.5 / 0.99)])
+def test_gain_mismatch_moves_the_offset_over_the_rail(gain_error, high_mv):
+    sample = LinearSample(9.3, gain_error)
+    figures, _ = offset.measure(sample, 3)
+    code = figures["trim_code"]
+    for name, level in [("offset_low_mv", 1.08), ("offset_mid_mv", 1.20), ("offset_high_mv", 1.32)]:
+        assert figures[name] == pytest.approx(expected_mv(sample, code, level), rel=1e-6)
+    # 2 % of gain is 4 mV at 0.2 V above cal_lo, on top of the 0.5 mV residual
+    assert abs(figures["offset_high_mv"]) == pytest.approx(high_mv, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(abs(figures["offset_high_mv"]))
+    assert figures["gain_mismatch_pct"] == pytest.approx(200 * gain_error / (2 + gain_error), rel=1e-6)
+    assert figures["gain_mismatch_abs_pct"] == pytest.approx(abs(figures["gain_mismatch_pct"]))
+
+
+def test_worst_offset_can_lie_at_the_low_end():
+    # a residual of -0.45 step and 1 % more gain in B: -1.53 mV at 1.08 V, +0.87 mV at 1.32 V
+    sample = LinearSample(9.95, 0.01)
+    figures, _ = offset.measure(sample, 3)
+    assert figures["trim_code"] == 9
+    assert abs(figures["offset_low_mv"]) > abs(figures["offset_high_mv"])
+    assert figures["offset_mv"] == pytest.approx(-figures["offset_low_mv"])
+    assert figures["offset_mv"] == pytest.approx(1.525 / 1.005, rel=1e-6)
+
+
+@pytest.mark.parametrize("offsets, picked", [([1.0, -3.0, 2.0], -3.0), ([2.0, -3.0, 1.0], -3.0),
+                                             ([-1.0, 0.5, 4.0], 4.0), ([4.0, 0.5, -1.0], 4.0)])
+def test_worst_keeps_the_sign_of_the_largest(offsets, picked):
+    assert offset.worst(offsets) == picked
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        offset.worst([])
+
+
 def test_falling_gain_fails():
     sample = LinearSample(16)
     sample.frequencies = lambda code, half, level=offset.CAL_LO: (FREQUENCY_A - 1e6 * (level - offset.CAL_LO),) * 2
     with pytest.raises(spice.SimulationError):
-        offset.gain(sample)
+        offset.local_slope(sample, calibration.CODE_MID, True, offset.CAL_LO)
+    with pytest.raises(spice.SimulationError):
+        offset.gain_mismatch(sample, calibration.CODE_MID, True)
+
+
+def test_rail_run_stores_every_level(tmp_path):
+    sample = offset.Sample(corner(tmp_path), writing_run(250e6, 262e6))
+    sample.simulate(9, offset.rail_points())
+    for level in offset.RAIL_RUN:
+        assert sample.frequencies(9, True, level) == pytest.approx((250e6, 262e6), rel=1e-6)
+    assert sample.frequency_a is None
 
 
 def test_small_move_of_channel_a_is_recorded():
@@ -178,3 +264,9 @@ def test_small_move_of_channel_a_is_recorded():
     sample.check_same_a(FREQUENCY_A * (1 - 4e-4))
     sample.check_same_a(FREQUENCY_A * (1 + 1e-4))
     assert sample.largest_move == pytest.approx(4e-4)
+
+
+def test_run_that_writes_no_waveform_fails(tmp_path):
+    sample = offset.Sample(corner(tmp_path), lambda deck_text, folder, stem, names: {})
+    with pytest.raises(spice.SimulationError):
+        sample.frequencies(9, True, 1.20)

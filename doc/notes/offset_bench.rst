@@ -5,45 +5,77 @@ The offset bench (`python3 -m model.offset`, a command bench) measures one misma
 sample each time signoff runs it. It simulates bosc_afe on transistors with cal_lo
 selected and channel B at each trim code that the 4 us calibration visits, and
 runs the sequencer's search from model/calibration.py on the frequencies. The ring
-phases of the search come from a generator seeded with the sample's seed.
+phases of the search come from a generator seeded with the sample's seed. The
+picked code is then simulated once more with half high, as the sequencer holds it
+from conversion 6 on, at cal_lo and across the rail.
 
-Each ngspice run holds one code and one state of half from its start. The two
-rings start from an initial condition, both samplers take cal_lo on one falling
-edge of samp at 5 ns, and both VCO outputs after the down-shifters are written out
-from the transient. The frequency of each channel is the mean over the whole
-periods inside a 25 ns window that opens 35 ns after the sampling edge, so the
-pedestal is included and the follower and VCO have settled. The run at code 16
-with half low tracks again, samples cal_lo + 20 mV and measures a second window,
-which gives the gain of both channels. Conversions 1 to 5 use half low, and the
-chosen code is measured once more with half high, as the sequencer holds it from
-conversion 6 on.
+Each ngspice run holds one code and one state of half from its start. The rings
+start from the rising edge of run at 1 ns, both samplers take the first level on
+one falling edge of samp at 2 ns, and both VCO outputs after the down-shifters are
+written out from the transient. The frequency of each channel is the mean over the
+whole periods inside a 22 ns window, at least three periods at 190 MHz. A later
+level is tracked for 10 ns and sampled again. The window opens 22 ns after the
+sampling edge for the first level of a run, 25 ns after a step of one gain step
+(20 mV) and 30 ns after a larger step.
+
+================= ====================== ===========================================
+Run               Levels in order        Use
+================= ====================== ===========================================
+code 16, half low cal_lo                 conversion 1, untrimmed offset
+each later code   cal_lo                 conversions 2 to 5
+picked code,      1.10, cal_lo, 1.08,    offset at cal_lo and at 1.08, 1.20 and
+half high         1.22, 1.20, 1.30, 1.32 1.32 V, each with its local slope
+================= ====================== ===========================================
+
+The local slope at a level is the mean of both channels' slopes over one gain step
+to its partner: 1.10 V for 1.08 V and for cal_lo, 1.22 V for 1.20 V and 1.30 V for
+1.32 V. Each offset is (f_b - f_a) over the slope at its level, so it is referred to
+the mux input and includes the pedestal difference. The partners take the large
+steps, so that cal_lo, 1.20 and 1.32 V are reached by one gain step, and the run
+opens on a partner, because B's trim current is still settling by a few tenths of
+a MHz 50 ns after the start.
 
 Channel A sees the same circuit in every run, but B's ring moves it by a few
 hundred ppm through the shared bias. The search therefore compares the two
 channels of one run, counting B at A's first frequency plus the difference of
-that run. A move of A by more than 2e-3 means that the mismatch draw changed, and
-the bench stops. a_moved_ppm gives the largest move of the sample.
+that run. A is compared in the windows that open a run at cal_lo: a move of more
+than 2e-3 means that the mismatch draw changed, and the bench stops. A level
+reached by a step still settles by about 0.1 %, so the run at the picked code is
+not compared. a_moved_ppm gives the largest move of the sample.
 
 Figures
 -------
 
-=================== ==================================================================
-Figure              Meaning
-=================== ==================================================================
-offset_mv           magnitude of residual_mv (the row offset_trimmed)
-residual_mv         (f_b - f_a) / gain at the chosen code with half high, in mV at the input
-offset_untrimmed_mv magnitude of the same at code 16 with half low
-untrimmed_signed_mv signed untrimmed offset
-trim_code           code chosen by the search
-half_step_mv        change of the input-referred offset when half rises, at the chosen code
-kvco_mhz_per_v      mean gain of the two channels at cal_lo
-f_a_mhz             channel A at cal_lo
-a_moved_ppm         largest change of channel A between runs
-=================== ==================================================================
+===================== ================================================================
+Figure                Meaning
+===================== ================================================================
+offset_mv             largest magnitude of offset_low_mv, offset_mid_mv and
+                      offset_high_mv (the row offset_trimmed)
+offset_low_mv         (f_b - f_a) over the local slope at 1.08 V, picked code, half high
+offset_mid_mv         the same at 1.20 V
+offset_high_mv        the same at 1.32 V
+offset_cal_mv         magnitude of residual_mv
+residual_mv           the same at cal_lo
+gain_mismatch_pct     B's frequency rise from 1.08 to 1.32 V less A's, in percent of
+                      their mean, at the picked code with half high
+gain_mismatch_abs_pct magnitude of gain_mismatch_pct
+offset_untrimmed_mv   magnitude of the offset at code 16 with half low, at cal_lo
+untrimmed_signed_mv   signed untrimmed offset
+trim_code             code chosen by the search
+half_step_mv          change of the offset at cal_lo when half rises, at the chosen code
+kvco_mhz_per_v        local slope at cal_lo
+kvco_high_mhz_per_v   local slope at 1.32 V
+f_a_mhz               channel A at cal_lo
+a_moved_ppm           largest change of channel A between runs
+===================== ================================================================
 
-A positive residual means that channel B runs faster than channel A. Over the
-samples the residual must centre on zero, because half turns the truncating
-search into a rounding one.
+The untrimmed offset is referred to the slope at cal_lo at the picked code. A positive offset means that channel B runs faster than channel A. Over the
+samples the residual must centre on zero, because half turns the truncating search
+into a rounding one.
+
+A sample costs about 635 ns of transient in six runs, near 35000 time points at the
+20 ps step that the frequencies need (a 50 ps step moved the input-referred offset
+by 7 %).
 
 Failures
 --------
@@ -54,27 +86,20 @@ window holds fewer than three periods of either VCO. The first-cut sampler held
 the level about 0.5 V below cal_lo, so channel A ran near 30 MHz and the bench
 stopped on its first window. The resized sampler removed that.
 
+At slow_cold the operating point of 9 of 20 mismatch samples did not converge, and
+ngspice fell back to a transient operating point, which model/spice.py rejects.
+Seed 2 fails in the same way with the first-cut VCO and follower. The deck
+therefore sets rshunt=1e12, a 1 Tohm shunt on every node, with which the operating
+point of all nine converges (op runs of the code-16 deck at slow_cold for the nine
+seeds).
+
+A track time of 3 ns was tried to save time. The mux node and the switch's well
+then had not settled after a large step: 1.22 V sampled after 1.08 V was held
+8 mV above its settled level, and the local slope at 1.20 V came out 45 % high
+(hand runs of the bench's deck with hold_a saved, tt, no mismatch). With 10 ns the
+held level is within 0.4 mV of a 40 ns track at every level.
+
 Results
 -------
 
-From `signoff run signoff/bosc.toml` on the schematic, tt, seeds 1 to 20 (the
-sign-off mismatch run), with the trim DAC after its settling fix.
-
-=========================== ================ =======
-Figure over 20 samples      Range            Worst
-=========================== ================ =======
-offset_mv                   0.08 to 1.67     1.67
-residual_mv                 -1.67 to 0.85
-offset_untrimmed_mv         0.33 to 33.3     33.3
-trim_code                   2 to 25
-half_step_mv                1.13 to 1.30
-=========================== ================ =======
-
-The same bench at slow_cold and fast_hot (`signoff sim`, 20 samples each) gave a
-worst offset_mv of 1.37 and 1.46 mV and a worst untrimmed offset of 32.5 and
-35.8 mV. At slow_cold the search reached codes 0 and 30, near the ends of the
-+-34.5 mV range.
-
-At tt, fifteen residuals are negative and five positive, with a mean of -0.45 mV. That
-is inside half a step and one count at 4 us, but not centred, and the cause has
-not been traced. A sample takes about 75 s on one core.
+RESULTS_PENDING

@@ -23,7 +23,7 @@ of charging their own sources for hundreds of ns. When the bit is high the clamp
 gate is above vbn at every corner (by 13 mV at slow_cold) and the clamp is off. vbn
 serves nothing else, and a 1.9 pF cap_cmim inside the cell holds it while a bit's
 sources are pulled up.
-Failures and the reasons for this topology are given in trimdac_settling.rst.
+Failures and the reasons for this topology are given in Trim DAC settling.
 
 Ports
 -----
@@ -49,24 +49,26 @@ Static results
 corners. It finds the itrim current worth one volt at hold from bosc_follower and
 bosc_vco at cal_lo (DC operating points, with a test current at itrim), then holds
 iout at that itrim level and sweeps the code with half low and high. The table
-gives the run with lref = 13.45u and the VCO of cells/ at the time of the run.
+gives the run with lref = 13.65u and the VCO and follower of cells/ after the
+matching resize (V-to-I 16u/2u on rppd 2u/140u), which lowered dI_itrim/dV_hold
+at tt from 39.2 to 38.7 uA/V. lref was 13.45u before.
 
 =================== ======= ========= ========
 Figure              tt      slow_cold fast_hot
 =================== ======= ========= ========
-dI_itrim/dV_hold    39.2    36.3      41.9     uA/V
-Iu target           98.1    90.8      104.7    nA
-Iu                  98.1    80.9      117.1    nA
+dI_itrim/dV_hold    38.7    35.7      41.4     uA/V
+Iu target           96.7    89.4      103.6    nA
+Iu                  96.8    79.8      115.5    nA
 step at hold        2.50    2.23      2.79     mV
-range at hold       +-38.8  +-34.5    +-43.3   mV
+range at hold       +-38.8  +-34.6    +-43.2   mV
 DNL                 0.0003  0.001     0.0005   step
-half                0.497   0.494     0.500    step
-code 16 left over   0.18    -0.66     1.09     step
+half                0.497   0.495     0.500    step
+code 16 left over   0.20    -0.64     1.11     step
 =================== ======= ========= ========
 
 Every corner meets the step and range budgets (2.5 mV and +-39 mV within 20 %)
 and the DNL budget (0.5 step). The short diode does not track the long units
-exactly over the corners, which moves Iu by -11 % and +12 % against the target and
+exactly over the corners, which moves Iu by -11 % and +11 % against the target and
 leaves up to a step at code 16.
 
 Unit mismatch was estimated by hand with the same sweep and the kit's mismatch
