@@ -13,28 +13,33 @@ rail, cal_lo, cal_hi
 
 ## Status
 
-Every block of both channels exists as a first cut on transistors, with the logic that it needs, and the whole circuit calibrates and converts at all three corners in `signoff run`. Nothing is drawn yet, and the model, the estimator and the datasheet are not built. The rows that are not built (the model's agreement with the extracted core, the logic's flow) and the design budgets still missed are listed in signoff/pending, which CI prints.
+Every block of both channels is on transistors, with the logic that it needs. bosc_core (both samplers with their hold capacitors and both VCOs) is drawn by layout/core.py, passes DRC and LVS in signoff/bosc_core.toml, and every bench of signoff/bosc.toml simulates it from its extracted layout (capacitance only). The other blocks stay schematics. The model, the estimator, the logic's OpenROAD flow and the datasheet are not built. The offset over the rail misses its row because the channels' gains differ by about 2 %. Everything that is not built or not met is listed in signoff/pending, which CI prints.
+
+The drawn core measures 86 um by 102 um (doc/notes/core_layout.rst).
+
+![bosc_core](doc/core_layout.png)
 
 ## Results
 
-All figures come from `signoff run signoff/bosc.toml` on the schematic (junction areas from the kit models, estimated wire loads), run on 2026-12-22 at the commit that added the trim DAC's settling fix. The offset rows are the worst of 20 fixed-seed mismatch samples. Sign-off runs them at tt; the slow_cold and fast_hot figures come from `signoff sim signoff/bosc.toml offset --corner CORNER --samples 20` at the same commit. The droop row is taken at fast_hot only.
+Each figure names its source. "Extracted" means bosc_core from its layout with the other blocks as schematics. "Schematic" means every block as a schematic, with the core's estimated wire loads removed. The offset row is the worst of 20 fixed-seed mismatch samples at tt.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Source |
+| Figure | Limit | tt | slow_cold | fast_hot | Source and run |
 |---|---|---|---|---|---|
-| resolution.resolution_mv | <= 5 mV | 2.29 | 2.84 | 1.89 | schematic |
-| resolution.kvco_mhz_per_v | >= 250 MHz/V (design target) | 437 | 352 | 530 | schematic |
-| resolution.f_mid_mhz | 250 to 330 MHz at tt (design target) | 300 | 321 | 258 | schematic |
-| tracking.bw_ghz | >= 1 GHz | 1.342 | 1.126 | 1.468 | schematic |
-| droop.droop_mv | <= 1 mV at fast_hot | | | 0.523 | schematic |
-| offset.offset_mv | <= 5 mV, 20 samples | 1.665 | 1.373 | 1.464 | schematic |
-| offset.offset_untrimmed_mv | reported only | 33.3 | 32.5 | 35.8 | schematic |
-| system.cal_conversions | <= 7 | 7 | 7 | 7 | schematic and RTL |
-| system.cal_residual_counts | <= 1 count | 1 | 1 | 1 | schematic and RTL |
-| system.step_counts | >= 20 counts | 48.5 | 39 | 56.5 | schematic and RTL |
-| system.iddq_ma | <= 0.9 mA at tt | 0.524 | 0.485 | 0.540 | schematic and RTL |
-| rtl.failures | 0 | 0 | | | RTL in Icarus |
+| tracking.bw_ghz | >= 1 GHz | 1.369 | 1.146 | 1.505 | extracted, `signoff sim signoff/bosc_core.toml tracking --corner C` |
+| droop.droop_mv | <= 1 mV at fast_hot | | | 0.521 | extracted, `signoff sim signoff/bosc.toml droop --corner fast_hot` |
+| pulling.lock_mv | <= 1.25 mV (own row) | 0 | | | extracted, `signoff sim signoff/bosc.toml pulling --corner tt` |
+| resolution.resolution_mv | <= 5 mV | 1.84 | 2.26 | 1.51 | extracted, `signoff sim signoff/bosc.toml resolution --corner C`, with the 8u/2u follower |
+| resolution.f_mid_mhz | 250 to 330 MHz at tt (design target) | 373 | 410 | 315 | extracted, same runs |
+| offset.offset_mv | <= 5 mV, 20 samples | 12.1 (missed) | | | schematic, `signoff sim signoff/bosc.toml offset --corner tt --samples 20` |
+| offset.offset_cal_mv | reported | 1.83 | | | schematic, same run |
+| system.cal_conversions | <= 7 | 7 | 7 | 7 | tt extracted, slow_cold and fast_hot schematic, `signoff sim signoff/bosc.toml system --corner C` |
+| system.cal_residual_counts | <= 1 count | 1 | 0 | 1 | same runs |
+| system.step_counts | >= 20 counts | 69.5 | 37.5 | 86.5 | same runs |
+| system.iddq_ma | <= 0.9 mA at tt | 0.612 | 0.480 | 0.668 | same runs |
+| system.startup_ns | reported | 7.44 | 6.49 | 3.06 | same runs |
+| rtl.failures | 0 | 0 | | | RTL in Icarus, `make rtl-bench` |
 
-The droop bench also prints the pedestal (39 mV worst at fast_hot), the pedestal difference between channels (0.10 mV) and the rail feedthrough in hold (7.1 %, against a design budget of 5 %). The whole run took 20 minutes on 8 cores. Both planted faults (the sampler's n-well tied to vddq, the sequencer's comparison inverted) are caught.
+The tt system run used the extracted core with the matching sizes of the VCO and the 8u/2u follower. The slow_cold and fast_hot system runs used the first-cut VCO on the schematic. Both were made before the follower returned to 4u/1u. The CI run of `signoff run` on both configurations gives every row at every corner on the final cells. Three planted faults are caught: the mux's rail NMOS written 4.8u wide (tracking_bw), the switch's n-well tied to vddq in layout/core.py (LVS), and the sequencer's comparison inverted (logic_bench).
 
 ## Use
 
@@ -44,7 +49,13 @@ signoff is a tool that the project needs (it is installed on the build machine, 
 |---|---|
 | `make system` | runs the whole-circuit bench at tt (about 16 minutes on one core) |
 | `make test` | runs the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws bosc_core into build/gds/bosc_core.gds (`make layout-picture` redraws doc/core_layout.png) |
+| `make core-parasitics` | extracts the core and prints each ring node's wiring and its coupling to the other channel |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (doc/notes/crossings.rst) |
+| `make droop-edges` | runs the droop bench with samp fall times of 50 and 300 ps at fast_hot |
+| `make system-mismatch` | runs the whole-circuit bench on 3 mismatch samples at each corner |
+| `make vco-mismatch` | perturbs each VCO and follower device by its Pelgrom sigma (doc/notes/vco_mismatch.rst) |
 
 `bash .ci/run` installs the packages, builds the logic and runs `make test`.
 
-The circuit has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
+The circuit has no feedback amplifier and no self-biased block, so no stability or start-up row applies. Each ring is held stopped while reset is asserted and starts from the reset edge; the system bench prints the start-up time at every corner.
