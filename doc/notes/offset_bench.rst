@@ -102,4 +102,60 @@ held level is within 0.4 mV of a 40 ns track at every level.
 Results
 -------
 
-RESULTS_PENDING
+From `signoff sim signoff/bosc.toml offset --corner tt --samples 20 -j 3` with the
+drawn core simulated from its extracted layout, the follower at 4u/1u and the
+other blocks on the schematic, 20 fixed-seed samples.
+
+=========================== =================
+Figure over 20 samples      tt, extracted core
+=========================== =================
+offset_mv, worst            8.13 (8 of 20 above 3.5, 1 above 5)
+offset_low_mv               -1.73 to 1.49
+offset_mid_mv               -4.04 to 2.31
+offset_high_mv              -8.13 to 4.55
+offset_cal_mv, worst        1.70
+residual_mv, mean           -0.16
+gain_mismatch_pct           -2.78 to 2.32
+gain_mismatch_pct, sigma    1.37
+untrimmed_signed_mv, sigma  9.09
+offset_untrimmed_mv, worst  19.6
+trim_code                   8 to 21
+half_step_mv                0.76 to 1.18
+kvco_mhz_per_v              758 to 791
+kvco_high_mhz_per_v         536 to 582
+f_a_mhz                     289 to 310
+=========================== =================
+
+offset_mv misses the 3.5 mV design target and, in one sample, the 5 mV row, and
+the gain mismatch misses 0.6 % sigma. The worst offset lies at 1.32 V in every
+sample above 3 mV and grows nearly linearly from cal_lo, as a gain error does. The
+untrimmed sigma meets the 9.5 mV target at tt. The first cut gave 12.5 mV
+untrimmed sigma and about 2 % gain sigma at tt.
+
+The 20 samples ran three at a time in 52.3 CPU minutes on a machine shared with
+other runs, 157 s a sample, above the 2 minute budget. A single no-mismatch
+sample of a 15 ns longer schedule took 119 s.
+
+Before the core was drawn, the same bench ran on the schematic with the follower
+at 8u/2u, once as above, when the cell had already lost its ring wire loads, and
+once as `python3 -m model.offset` on signoff's netlist with 2 fF put back on each
+ring node and signoff's header for seeds 1 to 20.
+
+=========================== ================= ================= =================
+Figure over 20 samples      tt, no ring       tt, 2 fF ring     slow_cold, 2 fF
+                            wire loads        wire loads        ring wire loads
+=========================== ================= ================= =================
+offset_mv, worst            12.12             9.83              8.68
+offset_cal_mv, worst        1.83              1.52              1.24
+gain_mismatch_pct, sigma    2.06              1.69              1.70
+untrimmed_signed_mv, sigma  13.4              9.64              11.4
+offset_untrimmed_mv, worst  26.1              20.1              23.5
+trim_code                   4 to 25           7 to 23           5 to 27
+half_step_mv                0.71 to 1.64      1.04 to 1.26      0.90 to 1.09
+f_a_mhz                     480 to 506        261 to 278        274 to 289
+=========================== ================= ================= =================
+
+Without the wire loads the rings run near 490 MHz, are less starved and every
+mismatch term grows. The slow_cold set is the first one with rshunt. The 20-sample
+runs at slow_cold and fast_hot on the extracted core were not made, because tt
+does not meet the targets yet.

@@ -93,24 +93,31 @@ comes from the operating points at codes 31 and 0, and offset_steps is the final
 value less the operating point at that code, which is the ring's own shift of the
 itrim level. The budget is 0.1 step from 50 ns on.
 
-The table gives the largest error from 50 ns on (worst_after_steps) of the run
-with the present cell. Every change meets the budget at every corner.
+The table gives the largest error from 50 ns on (worst_after_steps) with the
+present cell, the VCO after the matching resize and 2 fF added on each ring node
+from the deck, because the cell no longer carries its ring wire loads.
 
 ==================== ======= ========= ========
 Code change          tt      slow_cold fast_hot
 ==================== ======= ========= ========
-10000 to 01111       0.025   0.012     0.014    step
-01111 to 10000       0.013   0.042     0.029    step
-half rising          0.023   0.017     0.028    step
-10000 to 11000       0.008   0.015     0.005    step
-11000 to 10100       0.003   0.011     0.014    step
-10100 to 10010       0.029   0.011     0.036    step
-half falling         0.012   0.061     0.014    step
-10010 to 11111       0.035   0.019     0.018    step
-11111 to 00000       0.023   0.093     0.011    step
-00000 to 11111       0.031   0.044     0.059    step
-11111 to 10000       0.027   0.045     0.029    step
-offset_steps, worst  0.020   0.034     0.011    step
+10000 to 01111       0.014   0.045     0.016    step
+01111 to 10000       0.012   0.006     0.016    step
+half rising         0.005   0.021     0.003    step
+10000 to 11000       0.004   0.021     0.007    step
+11000 to 10100       0.019   0.056     0.016    step
+10100 to 10010       0.051   0.027     0.009    step
+half falling         0.020   0.015     0.032    step
+10010 to 11111       0.039   0.007     0.017    step
+11111 to 00000       0.008   0.010     0.032    step
+00000 to 11111       0.035   0.058     0.116    step
+11111 to 10000       0.015   0.045     0.026    step
+offset_steps, worst  0.013   0.024     0.004    step
 ==================== ======= ========= ========
+
+The full-scale rise from 00000 to 11111 misses the 0.1 step budget at fast_hot by
+0.016 step at 50 ns; every other change meets it. Before the resize the same
+change left 0.059 step. The resize doubled xpm, which adds gate area on itrim, and
+the deck now adds the ring wire loads; which of the two slowed the change was not
+separated.
 
 One corner of the run takes about 2.5 minutes on one core.

@@ -67,9 +67,9 @@ current at itrim, where the V-to-I adds its own.
 Results
 -------
 
-From `make -j3 vco-mismatch` on the schematic with the sizes of cells/ (trial K
-below). Each entry is one channel's one-sigma figure of a device group, the root
-sum of squares over its devices and both terms.
+From `make -j3 vco-mismatch` on the schematic with the sizes of trial K below,
+which cells/ keeps except for the follower. Each entry is one channel's one-sigma
+figure of a device group, the root sum of squares over its devices and both terms.
 
 =================== ========= ======== ========
 Group at tt         offset_mv gain_pct rail_mv
@@ -98,11 +98,19 @@ f_mid_mhz           294      308       269
 Kvco 1.08 to 1.32   559-409  459-332   602-469  MHz/V
 =================== ======== ========= ========
 
-The first cut gave 11.0 mV, 1.8 % and 3.6 mV at tt in the same deck. The
-untrimmed offset target (9.5 mV) is met by the VCO and follower alone at tt and
-fast_hot and missed by a little at slow_cold, before the sampler, mux and trim DAC
-add their share. The gain target (0.6 %) is missed at every corner: the nmos diode,
-the nmos starvers and the ring inverters each take about 0.5 % of it.
+The follower is back at the first cut's 4u/1u on a 2u/2u source, because the
+8u/2u follower slowed the settling of hold on the extracted core, as described in
+Hold droop on the extracted core. Its devices then give 2.42 and 1.26 mV (the
+first-cut run of the deck), which raises the pair offset sigma at tt to 8.5 mV by
+the same root sum.
+
+An earlier version of the deck, with the inverters of two of the five stages, gave
+the first cut 11.0 mV of pair offset and 3.6 mV over the rail at tt, which is
+1.8 % of gain over the 0.2 V from cal_lo to 1.32 V. The untrimmed offset target
+(9.5 mV) is met by the VCO and follower alone at tt and fast_hot and missed at
+slow_cold, before the sampler, mux and trim DAC add their share. The gain target
+(0.6 %) is missed at every corner. Of the pair sigma at tt the nmos diode alone
+gives 1.0 %, the nmos starvers 0.64 % and the ring pmos devices 0.5 %.
 
 Attempts
 --------
@@ -125,8 +133,8 @@ F        E with xnd 4u/4u, starvers 2u/4u          344       762 to 398  xnd 0.6
 H        E with ring inverters 1.5u and 0.75u      170       322 to 356  inverters near 0.1 mV, but f far too low
 J        H with xpm, xnd as first cut and the      325       317 to 260  more current undoes H: inverters back to
          fixed units at 0.75u/2u                                       0.2 mV and Kvco short at the corners
-K        E with xvi 16u/2u, rppd 2u/140u, follower 294       559 to 409  kept: offset 7.9 mV pair, gain 1.49 % pair
-         8u/2u on a 4.3u/4u source, fixed units
+K        E with xvi 16u/2u, rppd 2u/140u, follower 294       559 to 409  kept but for the follower: offset 7.9 mV
+         8u/2u on a 4.3u/4u source, fixed units                        pair, gain 1.49 % pair
          4.3u/4u
 L        K with xpm 24u/2u ng=3, xnd 12u/2u ng=3   294       558 to 409  gain 1.36 %, 26 uA more and itrim settles
                                                                        a quarter slower, not kept

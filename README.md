@@ -21,25 +21,24 @@ The drawn core measures 86 um by 102 um (doc/notes/core_layout.rst).
 
 ## Results
 
-Each figure names its source. "Extracted" means bosc_core from its layout with the other blocks as schematics. "Schematic" means every block as a schematic, with the core's estimated wire loads removed. The offset row is the worst of 20 fixed-seed mismatch samples at tt.
+The offset row is the worst of 20 fixed-seed mismatch samples at tt.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Source and run |
-|---|---|---|---|---|---|
-| tracking.bw_ghz | >= 1 GHz | 1.369 | 1.146 | 1.505 | extracted, `signoff sim signoff/bosc_core.toml tracking --corner C` |
-| droop.droop_mv | <= 1 mV at fast_hot | | | 0.521 | extracted, `signoff sim signoff/bosc.toml droop --corner fast_hot` |
-| pulling.lock_mv | <= 1.25 mV (own row) | 0 | | | extracted, `signoff sim signoff/bosc.toml pulling --corner tt` |
-| resolution.resolution_mv | <= 5 mV | 1.84 | 2.26 | 1.51 | extracted, `signoff sim signoff/bosc.toml resolution --corner C`, with the 8u/2u follower |
-| resolution.f_mid_mhz | 250 to 330 MHz at tt (design target) | 373 | 410 | 315 | extracted, same runs |
-| offset.offset_mv | <= 5 mV, 20 samples | 12.1 (missed) | | | schematic, `signoff sim signoff/bosc.toml offset --corner tt --samples 20` |
-| offset.offset_cal_mv | reported | 1.83 | | | schematic, same run |
-| system.cal_conversions | <= 7 | 7 | 7 | 7 | tt extracted, slow_cold and fast_hot schematic, `signoff sim signoff/bosc.toml system --corner C` |
-| system.cal_residual_counts | <= 1 count | 1 | 0 | 1 | same runs |
-| system.step_counts | >= 20 counts | 69.5 | 37.5 | 86.5 | same runs |
-| system.iddq_ma | <= 0.9 mA at tt | 0.612 | 0.480 | 0.668 | same runs |
-| system.startup_ns | reported | 7.44 | 6.49 | 3.06 | same runs |
-| rtl.failures | 0 | 0 | | | RTL in Icarus, `make rtl-bench` |
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| resolution.resolution_mv | <= 5 mV | 1.78 | 2.21 | 1.42 |
+| resolution.f_mid_mhz | 250 to 330 MHz at tt (design target) | 356 | 400 | 286 |
+| tracking.bw_ghz (bosc.toml) | >= 1 GHz | 1.530 | 1.274 | 1.689 |
+| droop.droop_mv | <= 1 mV at fast_hot | | | 0.521 |
+| offset.offset_mv | <= 5 mV, 20 samples | 8.13 (missed) | | |
+| system.cal_conversions | <= 7 | 7 | 7 | 7 |
+| system.cal_residual_counts | <= 1 count | 1 | 0 | 0 |
+| system.step_counts | >= 20 counts | 67 | 50 | 76.5 |
+| system.iddq_ma | <= 0.9 mA at tt | 0.592 | 0.564 | 0.594 |
+| system.startup_ns | reported | 8.69 | 10.80 | 3.81 |
+| pulling.lock_mv | <= 1.25 mV (own row) | 0 | 0 | 0 |
+| rtl.failures | 0 | 0 | | |
 
-The tt system run used the extracted core with the matching sizes of the VCO and the 8u/2u follower. The slow_cold and fast_hot system runs used the first-cut VCO on the schematic. Both were made before the follower returned to 4u/1u. The CI run of `signoff run` on both configurations gives every row at every corner on the final cells. Three planted faults are caught: the mux's rail NMOS written 4.8u wide (tracking_bw), the switch's n-well tied to vddq in layout/core.py (LVS), and the sequencer's comparison inverted (logic_bench).
+Every figure comes from the clean-clone CI run of `signoff run signoff/bosc.toml` at commit 20c49ea, with bosc_core simulated from its extracted layout (capacitance only) and the other blocks as schematics. The rtl figure comes from the RTL in Icarus. signoff/bosc_core.toml in the same run passed DRC, LVS and its tracking row on the extracted core (doc/notes/core_layout.rst gives 1.146 GHz at slow_cold for its bench). Three planted faults are caught: the mux's rail NMOS written 4.8u wide (tracking_bw), the switch's n-well tied to vddq in layout/core.py (LVS), and the sequencer's comparison inverted (logic_bench).
 
 ## Use
 
