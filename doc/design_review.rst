@@ -35,8 +35,8 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - DR5
      - The search truncates, and at 200 ns windows ties are common and were always broken one way.
      - high
-     - Ties alternate between keeping and clearing the bit, clearing first. Rounding by half a step, with the sign corrected by R1.
-     - rtl bench (offsets of +0.1, +0.9 and -0.9 step, ties in both orders), offset bench (residual_mv per sample), model unit tests
+     - At 200 ns ties alternate between keeping and clearing the bit, clearing first. Rounding by half a step, with the sign corrected by R1. At 4 us a step is several counts, and the first-tie rule left every sample with one tie half a step slow (residual -0.51 mV on average over 20 samples at tt), so a 4 us tie now keeps its bit and leaves half low (doc/notes/mid_balance.rst).
+     - rtl bench (offsets of +0.1, +0.9 and -0.9 step, ties in both orders at 200 ns, scripted ties at 4 us), offset bench (residual_mv and trim_half per sample), model unit tests
    * - DR6
      - Extracted core with both channels on cal_lo. Interleaved ring stages couple 0.3 to 1.2 fF between the rings and pull them into lock over 2 to 8 trim steps.
      - high
@@ -50,7 +50,7 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - R1
      - 4 us search with balance at code 18.05. With trim_half high during the search, the search keeps the largest code with code + 0.5 at or below the balance and ends at 17, so B is left 0.5 to 1.5 steps slow once trim_half drops.
      - high
-     - trim_half stays low during conversions 1 to 5 and is asserted from conversion 6 onward, so the final code sits within half a step of the balance.
+     - trim_half stays low during conversions 1 to 5 and is asserted from conversion 6 onward, so the final code sits within half a step of the balance. After a tie at 4 us it stays low, because the code then sits on the balance.
      - model unit tests (balance at 18.05 and offsets of both signs), rtl bench, offset bench
    * - R2
      - fast_hot, a channel samples 1.32 V and the rail then falls to 1.08 V for the whole 1 us hold. The switch's well follows the rail, so the hold-side junction is forward-biased by up to 0.29 V.
@@ -60,7 +60,7 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - FC1
      - 8 mismatch samples at tt trimmed at cal_lo to about 1 mV reach 6.7 mV at 1.30 V. The channel slopes differ by about 2 % sigma, and the offset bench measured at cal_lo alone.
      - high
-     - offset_mv is the worst over 1.08, 1.20 and 1.32 V at the picked code, each level with its own local slope. The devices that set the channel gain were resized from a one-device-at-a-time Pelgrom sweep (make vco-mismatch).
+     - offset_mv is the worst over 1.08, 1.20 and 1.32 V at the picked code, each level with its own local slope. The devices that set the channel gain were resized from a one-device-at-a-time Pelgrom sweep (make vco-mismatch), which left the gain mismatch near 1.3 % sigma (doc/notes/vco_mismatch.rst). The search therefore balances the channels in the middle of the rail, with cal_lo and cal_hi selected together, so that the gain error acts over 0.12 V on either side (doc/notes/mid_balance.rst).
      - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at tt in sign-off, at slow_cold and fast_hot once outside CI (doc/notes/offset_bench.rst)
    * - FC2
      - Untrimmed offset sigma 12.5 mV at tt and 14.1 mV at slow_cold against a trim range of +-39 mV.

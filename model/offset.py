@@ -1,4 +1,8 @@
-"""Channel offset before and after the 4 us trim search, over the rail, one mismatch sample on transistors."""
+"""Channel offset before and after the 4 us trim search, over the rail, one mismatch sample on transistors.
+
+The search balances the channels with cal_lo and cal_hi selected together, so that each mux settles
+between the two, in the middle of the rail's range. The rail levels go in through the cal_lo path.
+"""
 
 import math
 import random
@@ -10,17 +14,19 @@ from model import calibration, spice
 
 CAL_LO = 1.12
 CAL_HI = 1.28
+CAL_MID = 1.20
+MID = "mid"
 RAIL = 1.20
 RAIL_LEVELS = (1.08, 1.20, 1.32)
 GAIN_STEP = 0.02
 WINDOW_S = 4e-6
 
-# each level's slope comes from one gain step to its partner; 1.10 serves 1.08 and cal_lo
-SLOPE_PARTNERS = {1.08: 1.10, CAL_LO: 1.10, 1.20: 1.22, 1.32: 1.30}
+# each level's slope comes from one gain step to its partner on the cal_lo path
+SLOPE_PARTNERS = {1.08: 1.10, 1.20: 1.22, 1.32: 1.30}
 
 # Levels of the run at the picked code. The run opens on a partner, because B's trim current is
 # still settling by a few 0.1 MHz 50 ns after the start, and partners take the large steps.
-RAIL_RUN = (1.10, CAL_LO, 1.08, 1.22, 1.20, 1.30, 1.32)
+RAIL_RUN = (1.10, 1.08, 1.22, 1.20, 1.30, 1.32)
 
 FIRST_SAMPLE_NS = 2.0
 TRACK_NS = 10.0
@@ -39,7 +45,7 @@ DECK = """* offset sample {stem}
 .include {netlist}
 .include {afe}
 
-* supplies, levels and cal_lo selected
+* supplies, levels and the selected path: cal_lo, or cal_lo with cal_hi
 vq vddq 0 {{vddq}}
 vd vdd 0 {{vdd}}
 vrail rail_source 0 {rail}
@@ -50,7 +56,7 @@ vhi hi_source 0 {cal_hi}
 rhi hi_source cal_hi 50
 vselr sel_rail 0 0
 vsell sel_lo 0 {{vdd}}
-vselh sel_hi 0 0
+vselh sel_hi 0 {sel_hi}
 
 * trim code from the logic
 {code_sources}
@@ -84,6 +90,15 @@ wrdata {stem}.data v(vco_a) v(vco_b)
 """
 
 
+def volts(level):
+    """The input level of a point: a level on the cal_lo path, or MID for both calibration levels."""
+    return CAL_MID if level == MID else level
+
+
+def key(level):
+    return MID if level == MID else round(level, 6)
+
+
 @dataclass(frozen=True)
 class Window:
     level: float
@@ -105,11 +120,15 @@ def schedule(points):
     """
     if not points:
         raise ValueError("no points to measure")
+    if any(level == MID for level, _ in points) and len(points) > 1:
+        # the mid path has one level, and a run holds one path
+        raise ValueError("a run on the mid path measures one point")
     level, half = points[0]
     if any(other != half for _, other in points):
         # each run holds half from its start, so the half step comes from two settled runs
         raise ValueError("half must hold through a run")
-    level_pwl, half_pwl, samp_pwl = [(0.0, level)], [(0.0, int(half))], [(0.0, 1)]
+    level_pwl = [(0.0, CAL_LO if level == MID else level)]
+    half_pwl, samp_pwl = [(0.0, int(half))], [(0.0, 1)]
     time = FIRST_SAMPLE_NS
     samp_pwl += [(time, 1), (time + EDGE_NS, 0)]
     time += EDGE_NS + SAMPLE_SETTLE_NS
@@ -125,9 +144,9 @@ def schedule(points):
     return windows, {"level": level_pwl, "half": half_pwl, "samp": samp_pwl}
 
 
-def rail_points():
-    """The run at the picked code with half high."""
-    return [(level, True) for level in RAIL_RUN]
+def rail_points(half=True):
+    """The run at the picked code, half as the search left it."""
+    return [(level, half) for level in RAIL_RUN]
 
 
 def pwl(corners, scale=""):
@@ -140,10 +159,11 @@ def code_sources(code):
     return "\n".join(f"vt{bit} t{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(calibration.CODE_BITS))
 
 
-def deck(corner, stem, code, sources, stop_ns):
+def deck(corner, stem, code, sources, stop_ns, mid=False):
     return DECK.format(
         stem=stem, header=corner["SIGNOFF_HEADER"], netlist=corner["SIGNOFF_NETLIST"], afe=AFE,
         rail=RAIL, cal_hi=CAL_HI, code_sources=code_sources(code), level=pwl(sources["level"]),
+        sel_hi="{vdd}" if mid else "0",
         half=pwl(sources["half"], "vdd"), samp=pwl(sources["samp"], "vddq"), stop_ns=stop_ns)
 
 
@@ -205,28 +225,28 @@ class Sample:
 
     def simulate(self, code, points):
         windows, sources = schedule(points)
-        stem = f"offset_c{code}_h{int(points[0][1])}"
-        self.run(deck(self.corner, stem, code, sources, windows[-1].end_ns + 0.5), self.folder, stem, [])
+        mid = points[0][0] == MID
+        stem = f"offset_c{code}_h{int(points[0][1])}" + ("_mid" if mid else "")
+        self.run(deck(self.corner, stem, code, sources, windows[-1].end_ns + 0.5, mid), self.folder, stem, [])
         times, vco_a, vco_b = read_waveforms(self.folder / f"{stem}.data")
         rising_a = rising_crossings(times, vco_a, self.threshold)
         rising_b = rising_crossings(times, vco_b, self.threshold)
         for number, window in enumerate(windows):
             start, end = window.start_ns * 1e-9, window.end_ns * 1e-9
             pair = (frequency(rising_a, start, end), frequency(rising_b, start, end))
-            self.results[code, round(window.level, 6), window.half] = pair
-            if number == 0 and math.isclose(window.level, CAL_LO):
+            self.results[code, key(window.level), window.half] = pair
+            if mid:
                 self.check_same_a(pair[0])
 
-    def frequencies(self, code, half, level=CAL_LO):
-        key = (code, round(level, 6), half)
-        if key not in self.results:
+    def frequencies(self, code, half, level=MID):
+        if (code, key(level), half) not in self.results:
             self.simulate(code, [(level, half)])
-        return self.results[key]
+        return self.results[code, key(level), half]
 
     def check_same_a(self, frequency_hz):
         # A moves with B's code by a few 100 ppm through the bias, far less than another mismatch
-        # draw. Only windows that open a run at cal_lo are compared, because a level reached by a
-        # step is still settling by about 0.1 %.
+        # draw. Only runs on the mid path are compared: each is one window that opens the run,
+        # while a level reached by a step is still settling by about 0.1 %.
         if self.frequency_a is None:
             self.frequency_a = frequency_hz
         self.largest_move = max(self.largest_move, abs(frequency_hz / self.frequency_a - 1))
@@ -235,7 +255,11 @@ class Sample:
 
 
 def local_slope(sample, code, half, level):
-    """Mean of both channels' Hz per volt over the gain step from level to its partner."""
+    """Mean of both channels' Hz per volt over the gain step from level to its partner.
+
+    The mid tap takes the slope at its own voltage on the cal_lo path.
+    """
+    level = volts(level)
     partner = SLOPE_PARTNERS[level]
     low_a, low_b = sample.frequencies(code, half, level)
     high_a, high_b = sample.frequencies(code, half, partner)
@@ -245,7 +269,7 @@ def local_slope(sample, code, half, level):
     return slope
 
 
-def difference(sample, code, half, level=CAL_LO):
+def difference(sample, code, half, level=MID):
     frequency_a, frequency_b = sample.frequencies(code, half, level)
     return frequency_b - frequency_a
 
@@ -274,38 +298,41 @@ def worst(offsets):
 
 def measure(sample, seed):
     """The sequencer's search on one sample; returns the figures by name and the search's conversions."""
-    sample.simulate(calibration.CODE_MID, [(CAL_LO, False)])
+    sample.simulate(calibration.CODE_MID, [(MID, False)])
 
     # B's ring moves A slightly through the shared bias, so B is counted as the difference of one run
     phases = random.Random(seed)
-    code, trace = calibration.search(
+    code, half, trace = calibration.search(
         lambda: sample.frequency_a,
         lambda visited, half: sample.frequency_a + difference(sample, visited, half),
         WINDOW_S, lambda: (phases.random(), phases.random()))
 
-    # the picked code with half high, as from conversion 6 on, at every level in one run
-    sample.simulate(code, rail_points())
-    slopes = {level: local_slope(sample, code, True, level) for level in SLOPE_PARTNERS}
-    offsets = {level: input_referred(sample, code, True, level, slopes[level]) for level in SLOPE_PARTNERS}
+    # the picked code and half, as from conversion 6 on, at every level in one run
+    sample.simulate(code, rail_points(half))
+    slopes = {level: local_slope(sample, code, half, level) for level in SLOPE_PARTNERS}
+    slopes[MID] = slopes[CAL_MID]
+    offsets = {level: input_referred(sample, code, half, level, slopes[level]) for level in slopes}
     rail = worst([offsets[level] for level in RAIL_LEVELS])
 
-    untrimmed = input_referred(sample, calibration.CODE_MID, False, CAL_LO, slopes[CAL_LO])
-    half_step = offsets[CAL_LO] - input_referred(sample, code, False, CAL_LO, slopes[CAL_LO])
-    mismatch = gain_mismatch(sample, code, True)
+    untrimmed = input_referred(sample, calibration.CODE_MID, False, MID, slopes[MID])
+    half_step = (input_referred(sample, code, True, MID, slopes[MID])
+                 - input_referred(sample, code, False, MID, slopes[MID]))
+    mismatch = gain_mismatch(sample, code, half)
     figures = {
         "trim_code": code,
+        "trim_half": int(half),
         "offset_mv": abs(rail) * 1e3,
         "offset_low_mv": offsets[1.08] * 1e3,
         "offset_mid_mv": offsets[1.20] * 1e3,
         "offset_high_mv": offsets[1.32] * 1e3,
-        "offset_cal_mv": abs(offsets[CAL_LO]) * 1e3,
-        "residual_mv": offsets[CAL_LO] * 1e3,
+        "offset_cal_mv": abs(offsets[MID]) * 1e3,
+        "residual_mv": offsets[MID] * 1e3,
         "gain_mismatch_pct": mismatch,
         "gain_mismatch_abs_pct": abs(mismatch),
         "offset_untrimmed_mv": abs(untrimmed) * 1e3,
         "untrimmed_signed_mv": untrimmed * 1e3,
         "half_step_mv": half_step * 1e3,
-        "kvco_mhz_per_v": slopes[CAL_LO] / 1e6,
+        "kvco_mhz_per_v": slopes[MID] / 1e6,
         "kvco_high_mhz_per_v": slopes[1.32] / 1e6,
         "f_a_mhz": sample.frequency_a / 1e6,
         "a_moved_ppm": sample.largest_move * 1e6,

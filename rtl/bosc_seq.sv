@@ -36,9 +36,11 @@ module bosc_seq (
     logic [8:0] window;
     logic [2:0] conversion;
     logic       tie_clears;
+    logic       balanced;
     logic [2:0] bit_index;
     logic       b_faster;
     logic       tie;
+    logic       exact_tie;
     logic       drop_bit;
 
     always_comb begin
@@ -51,11 +53,15 @@ module bosc_seq (
     end
 
     // search decision on the settled counters
+    // At 4 us a step is several counts, so equal counts put the balance on the
+    // visited code: the bit stays and half stays low. At 200 ns a step is an
+    // eighth of a count and ties alternate between clearing and keeping.
     always_comb begin
         bit_index = 3'd4 - conversion;
         b_faster  = counter_b > counter_a;
         tie       = counter_b == counter_a;
-        drop_bit  = b_faster | (tie & tie_clears);
+        exact_tie = tie & ~test_fast;
+        drop_bit  = b_faster | (tie & test_fast & tie_clears);
     end
 
     // conversion timing
@@ -107,6 +113,8 @@ module bosc_seq (
     end
 
     // results, calibration and records
+    // The search runs with cal_lo and cal_hi selected together, so each mux
+    // settles between the two and the channels balance in the middle of the rail.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count_a    <= 12'd0;
@@ -114,12 +122,13 @@ module bosc_seq (
             done       <= 1'b0;
             sel_rail   <= 1'b0;
             sel_lo     <= 1'b1;
-            sel_hi     <= 1'b0;
+            sel_hi     <= 1'b1;
             trim       <= 5'b10000;
             trim_half  <= 1'b0;
             cal_done   <= 1'b0;
             conversion <= 3'd0;
             tie_clears <= 1'b1;
+            balanced   <= 1'b0;
             lo_a       <= 12'd0;
             lo_b       <= 12'd0;
             hi_a       <= 12'd0;
@@ -137,12 +146,16 @@ module bosc_seq (
 
                     if (conversion <= 3'd4) begin
                         trim[bit_index] <= ~drop_bit;
-                        if (tie)
+                        if (tie & test_fast)
                             tie_clears <= ~tie_clears;
+                        if (exact_tie)
+                            balanced <= 1'b1;
                         if (bit_index != 3'd0)
                             trim[bit_index - 3'd1] <= 1'b1;
-                        else
-                            trim_half <= 1'b1;
+                        else begin
+                            trim_half <= ~(balanced | exact_tie);
+                            sel_hi    <= 1'b0;
+                        end
                     end else if (conversion == 3'd5) begin
                         lo_a   <= counter_a;
                         lo_b   <= counter_b;

@@ -40,13 +40,13 @@ def test_count_rejects_garbled_frequency(frequency):
 
 def test_match_above_mid_code_rounds():
     # balance at 18.05: code 18 with half leaves 0.45 step
-    code, trace = calibration.search(lambda: FREQUENCY_A, channel_b(18.05, step_hz=1e3), 1.0, fixed_phases(0.5, 0.5))
-    assert code == 18
+    code, half, trace = calibration.search(lambda: FREQUENCY_A, channel_b(18.05, step_hz=1e3), 1.0, fixed_phases(0.5, 0.5))
+    assert (code, half) == (18, True)
     assert [visited for visited, _, _ in trace] == [16, 24, 20, 18, 19]
 
 
 def test_match_below_mid_code_rounds():
-    code, _ = calibration.search(lambda: FREQUENCY_A, channel_b(5.7, step_hz=1e3), 1.0, fixed_phases(0.5, 0.5))
+    code, _, _ = calibration.search(lambda: FREQUENCY_A, channel_b(5.7, step_hz=1e3), 1.0, fixed_phases(0.5, 0.5))
     assert code == 5
     assert abs(residual_steps(5.7, code)) <= 0.5
 
@@ -55,19 +55,39 @@ def test_match_below_mid_code_rounds():
 def test_residual_within_half_step_and_a_count(offset_steps):
     match = calibration.CODE_MID + offset_steps
     phases = random.Random(7)
-    code, _ = calibration.search(lambda: FREQUENCY_A, channel_b(match), 4e-6,
-                                 lambda: (phases.random(), phases.random()))
+    code, half, _ = calibration.search(lambda: FREQUENCY_A, channel_b(match), 4e-6,
+                                       lambda: (phases.random(), phases.random()))
     # one count at 4 us is 0.4 step
-    assert abs(residual_steps(match, code)) <= 0.5 + 1 / COUNTS_PER_STEP
+    assert abs(code + 0.5 * half - match) <= 0.5 + 1 / COUNTS_PER_STEP
 
 
 def test_b_faster_than_a_lowers_code():
-    high, _ = calibration.search(lambda: FREQUENCY_A, channel_b(25.2, step_hz=1e3), 1.0, fixed_phases(0.5, 0.5))
-    low, _ = calibration.search(lambda: FREQUENCY_A, channel_b(6.2, step_hz=1e3), 1.0, fixed_phases(0.5, 0.5))
+    high, _, _ = calibration.search(lambda: FREQUENCY_A, channel_b(25.2, step_hz=1e3), 1.0, fixed_phases(0.5, 0.5))
+    low, _, _ = calibration.search(lambda: FREQUENCY_A, channel_b(6.2, step_hz=1e3), 1.0, fixed_phases(0.5, 0.5))
     assert (high, low) == (25, 6)
 
 
-def test_ties_alternate_starting_with_clear():
-    _, trace = calibration.search(lambda: 100.0, lambda code, half: 100.0, 1.0, fixed_phases(0.0, 0.0))
+def test_fast_ties_alternate_starting_with_clear():
+    code, half, trace = calibration.search(lambda: 100.0, lambda code, half: 100.0, 1.0, fixed_phases(0.0, 0.0),
+                                           fast=True)
     # clear 16, keep 8, clear 4, keep 2, clear 1
     assert [visited for visited, _, _ in trace] == [16, 8, 12, 10, 11]
+    assert (code, half) == (10, True)
+
+
+def scripted_b(relations):
+    """B faster (b), slower (a) or equal (=) to A in each conversion, in order."""
+    order = iter(relations)
+    return lambda code, half: {"b": 101.0, "a": 99.0, "=": 100.0}[next(order)]
+
+
+@pytest.mark.parametrize("relations, code, half", [("=bbbb", 16, False), ("a=bbb", 24, False),
+                                                   ("baab=", 13, False), ("babab", 10, True)])
+def test_slow_tie_keeps_its_bit_and_holds_half_low(relations, code, half):
+    assert calibration.search(lambda: 100.0, scripted_b(relations), 1.0, fixed_phases(0.0, 0.0))[:2] == (code, half)
+
+
+def test_slow_tie_lands_on_the_balance():
+    # balance on code 20 exactly: the tie there leaves no residual where half would leave half a step
+    code, half, _ = calibration.search(lambda: FREQUENCY_A, channel_b(20.0), 4e-6, fixed_phases(0.5, 0.5))
+    assert (code, half) == (20, False)

@@ -85,8 +85,9 @@ def test_rail_run_holds_every_level_and_partner_with_half_high():
         assert abs(partner - level) == pytest.approx(offset.GAIN_STEP)
         # no offset is taken in the window that opens the run
         assert levels.index(level) > 0
-    for level in (offset.CAL_LO, 1.20, 1.32):
+    for level in offset.RAIL_LEVELS:
         assert abs(level - levels[levels.index(level) - 1]) == pytest.approx(offset.GAIN_STEP)
+    assert offset.MID not in levels
 
 
 def test_schedule_holds_half_from_the_start():
@@ -98,6 +99,22 @@ def test_schedule_holds_half_from_the_start():
 def test_schedule_rejects_a_half_change():
     with pytest.raises(ValueError):
         offset.schedule([(offset.CAL_LO, False), (offset.CAL_LO, True)])
+
+
+@pytest.mark.parametrize("points", [[(offset.MID, False), (1.22, False)], [(1.22, True), (offset.MID, True)]])
+def test_schedule_keeps_the_mid_path_to_one_point(points):
+    with pytest.raises(ValueError):
+        offset.schedule(points)
+
+
+def test_mid_run_selects_both_levels_and_holds_cal_lo():
+    windows, sources = offset.schedule([(offset.MID, False)])
+    assert windows[0].level == offset.MID
+    assert sources["level"] == [(0.0, offset.CAL_LO)]
+    text = offset.deck(corner("."), "mid", 16, sources, 50.0, mid=True)
+    assert "vsell sel_lo 0 {vdd}\n" in text and "vselh sel_hi 0 {vdd}\n" in text
+    text = offset.deck(corner("."), "lo", 16, sources, 50.0)
+    assert "vsell sel_lo 0 {vdd}\n" in text and "vselh sel_hi 0 0\n" in text
 
 
 @pytest.mark.parametrize("code", [-1, 32])
@@ -159,7 +176,7 @@ def test_moved_channel_a_fails(moved):
 
 
 class LinearSample:
-    """Channel B reaches A at the code match at cal_lo; B's gain is A's times (1 + gain_error)."""
+    """Channel B reaches A at the code match at the mid tap; B's gain is A's times (1 + gain_error)."""
 
     def __init__(self, match, gain_error=0.0):
         self.match = match
@@ -172,8 +189,8 @@ class LinearSample:
         self.frequency_a = FREQUENCY_A
         self.runs.append((code, points))
 
-    def frequencies(self, code, half, level=offset.CAL_LO):
-        rise = level - offset.CAL_LO
+    def frequencies(self, code, half, level=offset.MID):
+        rise = offset.volts(level) - offset.CAL_MID
         frequency_a = FREQUENCY_A + GAIN_HZ_PER_V * rise
         trim = GAIN_HZ_PER_V * STEP_V * (code + 0.5 * half - self.match)
         return frequency_a, frequency_a + GAIN_HZ_PER_V * self.gain_error * rise + trim
@@ -181,7 +198,7 @@ class LinearSample:
 
 def expected_mv(sample, code, level):
     """Input-referred offset at a level: B's extra gain and the trim residual over the mean slope."""
-    rise = level - offset.CAL_LO
+    rise = level - offset.CAL_MID
     residual = STEP_V * (code + 0.5 - sample.match)
     return (sample.gain_error * rise + residual) / (1 + sample.gain_error / 2) * 1e3
 
@@ -202,32 +219,50 @@ def test_search_rounds_and_keeps_the_sign(match, code):
 def test_picked_code_runs_once_over_the_rail_with_half_high():
     sample = LinearSample(9.3)
     figures, _ = offset.measure(sample, 3)
-    assert sample.runs[0] == (calibration.CODE_MID, [(offset.CAL_LO, False)])
+    assert sample.runs[0] == (calibration.CODE_MID, [(offset.MID, False)])
     assert sample.runs[-1] == (figures["trim_code"], offset.rail_points())
 
 
-@pytest.mark.parametrize("gain_error, high_mv", [(0.02, 4.5 / 1.01), (-0.02, 3.5 / 0.99)])
-def test_gain_mismatch_moves_the_offset_over_the_rail(gain_error, high_mv):
+@pytest.mark.parametrize("gain_error, high_mv, low_mv", [(0.02, 2.9 / 1.01, -1.9 / 1.01), (-0.02, -1.9 / 0.99, 2.9 / 0.99)])
+def test_gain_mismatch_moves_the_offset_over_the_rail(gain_error, high_mv, low_mv):
     sample = LinearSample(9.3, gain_error)
     figures, _ = offset.measure(sample, 3)
     code = figures["trim_code"]
     for name, level in [("offset_low_mv", 1.08), ("offset_mid_mv", 1.20), ("offset_high_mv", 1.32)]:
         assert figures[name] == pytest.approx(expected_mv(sample, code, level), rel=1e-6)
-    # 2 % of gain is 4 mV at 0.2 V above cal_lo, on top of the 0.5 mV residual
-    assert abs(figures["offset_high_mv"]) == pytest.approx(high_mv, rel=1e-6)
-    assert figures["offset_mv"] == pytest.approx(abs(figures["offset_high_mv"]))
+    # 2 % of gain is 2.4 mV at 0.12 V from the mid tap, on top of the 0.5 mV residual
+    assert figures["offset_high_mv"] == pytest.approx(high_mv, rel=1e-6)
+    assert figures["offset_low_mv"] == pytest.approx(low_mv, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(2.9 / (1 + gain_error / 2), rel=1e-6)
     assert figures["gain_mismatch_pct"] == pytest.approx(200 * gain_error / (2 + gain_error), rel=1e-6)
     assert figures["gain_mismatch_abs_pct"] == pytest.approx(abs(figures["gain_mismatch_pct"]))
 
 
 def test_worst_offset_can_lie_at_the_low_end():
-    # a residual of -0.45 step and 1 % more gain in B: -1.53 mV at 1.08 V, +0.87 mV at 1.32 V
-    sample = LinearSample(9.95, 0.01)
+    # a residual of +0.2 step and 1 % less gain in B: +1.7 mV at 1.08 V, -0.7 mV at 1.32 V
+    sample = LinearSample(9.3, -0.01)
     figures, _ = offset.measure(sample, 3)
-    assert figures["trim_code"] == 9
-    assert abs(figures["offset_low_mv"]) > abs(figures["offset_high_mv"])
-    assert figures["offset_mv"] == pytest.approx(-figures["offset_low_mv"])
-    assert figures["offset_mv"] == pytest.approx(1.525 / 1.005, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(figures["offset_low_mv"])
+    assert figures["offset_mv"] == pytest.approx(1.7 / 0.995, rel=1e-6)
+    assert figures["offset_high_mv"] == pytest.approx(-0.7 / 0.995, rel=1e-6)
+
+
+def test_worst_offset_can_lie_at_the_high_end():
+    # a residual of +0.2 step and 1 % more gain in B: -0.7 mV at 1.08 V, +1.7 mV at 1.32 V
+    sample = LinearSample(9.3, 0.01)
+    figures, _ = offset.measure(sample, 3)
+    assert figures["offset_mv"] == pytest.approx(figures["offset_high_mv"])
+    assert figures["offset_mv"] == pytest.approx(1.7 / 1.005, rel=1e-6)
+    assert figures["offset_low_mv"] == pytest.approx(-0.7 / 1.005, rel=1e-6)
+
+
+def test_tie_on_the_balance_keeps_half_low_over_the_rail():
+    sample = LinearSample(9.0)
+    figures, _ = offset.measure(sample, 3)
+    assert (figures["trim_code"], figures["trim_half"]) == (9, 0)
+    assert sample.runs[-1] == (9, offset.rail_points(False))
+    assert figures["residual_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["half_step_mv"] == pytest.approx(STEP_V / 2 * 1e3, rel=1e-6)
 
 
 @pytest.mark.parametrize("offsets, picked", [([1.0, -3.0, 2.0], -3.0), ([2.0, -3.0, 1.0], -3.0),
@@ -243,9 +278,9 @@ def test_worst_of_nothing_fails():
 
 def test_falling_gain_fails():
     sample = LinearSample(16)
-    sample.frequencies = lambda code, half, level=offset.CAL_LO: (FREQUENCY_A - 1e6 * (level - offset.CAL_LO),) * 2
+    sample.frequencies = lambda code, half, level=offset.MID: (FREQUENCY_A - 1e6 * offset.volts(level),) * 2
     with pytest.raises(spice.SimulationError):
-        offset.local_slope(sample, calibration.CODE_MID, True, offset.CAL_LO)
+        offset.local_slope(sample, calibration.CODE_MID, True, offset.MID)
     with pytest.raises(spice.SimulationError):
         offset.gain_mismatch(sample, calibration.CODE_MID, True)
 

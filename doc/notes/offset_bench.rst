@@ -3,11 +3,13 @@ Offset bench
 
 The offset bench (`python3 -m model.offset`, a command bench) measures one mismatch
 sample each time signoff runs it. It simulates bosc_afe on transistors with cal_lo
-selected and channel B at each trim code that the 4 us calibration visits, and
-runs the sequencer's search from model/calibration.py on the frequencies. The ring
-phases of the search come from a generator seeded with the sample's seed. The
-picked code is then simulated once more with half high, as the sequencer holds it
-from conversion 6 on, at cal_lo and across the rail.
+and cal_hi selected together, as the sequencer does during the search (Trim search
+at mid-rail), and channel B at each trim code that the 4 us calibration visits,
+and runs the sequencer's search from model/calibration.py on the frequencies. The
+ring phases of the search come from a generator seeded with the sample's seed. The
+picked code is then simulated once more with half as the search left it, as the
+sequencer holds it from conversion 6 on, across the rail through cal_lo and once
+more on both levels.
 
 Each ngspice run holds one code and one state of half from its start. The rings
 start from the rising edge of run at 1 ns, both samplers take the first level on
@@ -21,24 +23,29 @@ sampling edge for the first level of a run, 25 ns after a step of one gain step
 ================= ====================== ===========================================
 Run               Levels in order        Use
 ================= ====================== ===========================================
-code 16, half low cal_lo                 conversion 1, untrimmed offset
-each later code   cal_lo                 conversions 2 to 5
-picked code,      1.10, cal_lo, 1.08,    offset at cal_lo and at 1.08, 1.20 and
-half high         1.22, 1.20, 1.30, 1.32 1.32 V, each with its local slope
+code 16, half low both levels            conversion 1, untrimmed offset
+each later code   both levels            conversions 2 to 5
+picked code and   1.10, 1.08, 1.22,      offset at 1.08, 1.20 and 1.32 V through
+half              1.20, 1.30, 1.32       cal_lo, each with its local slope
+picked code and   both levels            residual at the search's level
+half
+picked code, the  both levels            half step
+other half
 ================= ====================== ===========================================
 
 The local slope at a level is the mean of both channels' slopes over one gain step
-to its partner: 1.10 V for 1.08 V and for cal_lo, 1.22 V for 1.20 V and 1.30 V for
-1.32 V. Each offset is (f_b - f_a) over the slope at its level, so it is referred to
-the mux input and includes the pedestal difference. The partners take the large
-steps, so that cal_lo, 1.20 and 1.32 V are reached by one gain step, and the run
-opens on a partner, because B's trim current is still settling by a few tenths of
-a MHz 50 ns after the start.
+to its partner: 1.10 V for 1.08 V, 1.22 V for 1.20 V and 1.30 V for 1.32 V. The
+search's level, about 1.20 V, takes the slope at 1.20 V. Each offset is (f_b - f_a)
+over the slope at its level, so it is referred to the mux input and includes the
+pedestal difference. The partners take the large steps, so that 1.08, 1.20 and
+1.32 V are reached by one gain step, and the run opens on a partner, because B's
+trim current is still settling by a few tenths of a MHz 50 ns after the start.
 
 Channel A sees the same circuit in every run, but B's ring moves it by a few
 hundred ppm through the shared bias. The search therefore compares the two
 channels of one run, counting B at A's first frequency plus the difference of
-that run. A is compared in the windows that open a run at cal_lo: a move of more
+that run. A is compared in the runs on both levels, each one window that opens its
+run: a move of more
 than 2e-3 means that the mismatch draw changed, and the bench stops. A level
 reached by a step still settles by about 0.1 %, so the run at the picked code is
 not compared. a_moved_ppm gives the largest move of the sample.
@@ -55,21 +62,23 @@ offset_low_mv         (f_b - f_a) over the local slope at 1.08 V, picked code, h
 offset_mid_mv         the same at 1.20 V
 offset_high_mv        the same at 1.32 V
 offset_cal_mv         magnitude of residual_mv
-residual_mv           the same at cal_lo
+residual_mv           the same on both levels, the search's own level
 gain_mismatch_pct     B's frequency rise from 1.08 to 1.32 V less A's, in percent of
-                      their mean, at the picked code with half high
+                      their mean, at the picked code and half
 gain_mismatch_abs_pct magnitude of gain_mismatch_pct
-offset_untrimmed_mv   magnitude of the offset at code 16 with half low, at cal_lo
+offset_untrimmed_mv   magnitude of the offset at code 16 with half low, on both levels
 untrimmed_signed_mv   signed untrimmed offset
 trim_code             code chosen by the search
-half_step_mv          change of the offset at cal_lo when half rises, at the chosen code
-kvco_mhz_per_v        local slope at cal_lo
+trim_half             half as the search left it: 0 after a tie, else 1
+half_step_mv          change of the offset on both levels when half rises, at the chosen
+                      code
+kvco_mhz_per_v        local slope at 1.20 V
 kvco_high_mhz_per_v   local slope at 1.32 V
-f_a_mhz               channel A at cal_lo
+f_a_mhz               channel A on both levels
 a_moved_ppm           largest change of channel A between runs
 ===================== ================================================================
 
-The untrimmed offset is referred to the slope at cal_lo at the picked code. A positive offset means that channel B runs faster than channel A. Over the
+The untrimmed offset is referred to the slope at 1.20 V at the picked code. A positive offset means that channel B runs faster than channel A. Over the
 samples the residual must centre on zero, because half turns the truncating search
 into a rounding one.
 

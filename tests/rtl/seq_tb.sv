@@ -111,14 +111,16 @@ module seq_tb;
             enabled_cycles++;
 
     // Outputs that steer the analog side may change only with done, and the
-    // mux select must stay one-hot.
+    // mux select must be one path, or both calibration levels during the search.
     logic [8:0] steering_last;
     always @(posedge clk) begin
         #1;
         if (rst_n && monitoring) begin
             if ({sel_rail, sel_lo, sel_hi, trim, trim_half} != steering_last)
                 check(done, $sformatf("steering outputs changed at %0t without done", $realtime));
-            check(int'(sel_rail) + int'(sel_lo) + int'(sel_hi) == 1, "mux select not one-hot");
+            check({sel_rail, sel_lo, sel_hi} == 3'b100 || {sel_rail, sel_lo, sel_hi} == 3'b010 ||
+                  {sel_rail, sel_lo, sel_hi} == 3'b001 || {sel_rail, sel_lo, sel_hi} == 3'b011,
+                  "mux select neither one path nor both levels");
         end
         steering_last = {sel_rail, sel_lo, sel_hi, trim, trim_half};
     end
@@ -129,15 +131,17 @@ module seq_tb;
     logic [2:0]  ref_select;
     logic        ref_cal_done;
     logic        ref_tie_clears;
+    logic        ref_balanced;
     int          ref_conversion;
     logic [11:0] ref_lo_a, ref_lo_b, ref_hi_a, ref_hi_b;
 
     task automatic reference_reset();
         ref_trim = 5'b10000;
         ref_half = 1'b0;
-        ref_select = 3'b010;
+        ref_select = 3'b011;
         ref_cal_done = 1'b0;
         ref_tie_clears = 1'b1;
+        ref_balanced = 1'b0;
         ref_conversion = 0;
         ref_lo_a = 0;
         ref_lo_b = 0;
@@ -155,15 +159,20 @@ module seq_tb;
                 keep = 1'b0;
             else if (b < a)
                 keep = 1'b1;
-            else begin
+            else if (!test_fast) begin
+                keep = 1'b1;
+                ref_balanced = 1'b1;
+            end else begin
                 keep = !ref_tie_clears;
                 ref_tie_clears = !ref_tie_clears;
             end
             ref_trim[position] = keep;
             if (position > 0)
                 ref_trim[position - 1] = 1'b1;
-            else
-                ref_half = 1'b1;
+            else begin
+                ref_half = !ref_balanced;
+                ref_select = 3'b010;
+            end
         end else if (ref_conversion == 6) begin
             ref_lo_a = a;
             ref_lo_b = b;
@@ -184,7 +193,7 @@ module seq_tb;
         repeat (2) @(posedge clk);
         monitoring = 1'b1;
         check(trim == 5'b10000 && trim_half == 1'b0, "trim after reset");
-        check({sel_rail, sel_lo, sel_hi} == 3'b010 && !cal_done, "mux after reset");
+        check({sel_rail, sel_lo, sel_hi} == 3'b011 && !cal_done, "mux after reset");
     endtask
 
     // one conversion from a start pulse, checked against the reference
@@ -230,13 +239,13 @@ module seq_tb;
         test_fast = fast;
         do_reset();
         for (int k = 1; k <= 7; k++) begin
-            check(trim_half == (k >= 6), $sformatf("trim_half %b before conversion %0d", trim_half, k));
+            check(trim_half == (k >= 6 && !ref_balanced), $sformatf("trim_half %b before conversion %0d", trim_half, k));
             convert(startup_window);
         end
         check(cal_done, "cal_done after seven conversions");
         convert(100);
         convert(100);
-        check(trim == ref_trim && trim_half && sel_rail, "code and mux held after calibration");
+        check(trim == ref_trim && trim_half == ref_half && sel_rail, "code and mux held after calibration");
     endtask
 
     // residual in trim steps at the end of calibration
@@ -267,10 +276,13 @@ module seq_tb;
     endtask
 
     // relations: b for B faster, a for A faster, = for a tie
-    task automatic scripted_case(input string relations, input logic [4:0] expected_code);
+    task automatic scripted_case(input string relations, input bit fast, input logic [4:0] expected_code,
+                                 input bit expected_half);
+        int window;
+        window = fast ? 20 : 400;
         scripted = 1'b1;
-        scenario = {"relations ", relations};
-        test_fast = 1'b1;
+        scenario = {"relations ", relations, fast ? ", 200 ns" : ", 4 us"};
+        test_fast = fast;
         do_reset();
         for (int k = 0; k < 5; k++) begin
             case (relations[k])
@@ -278,12 +290,13 @@ module seq_tb;
                 "a": relation = RELATION_A_FASTER;
                 default: relation = RELATION_TIE;
             endcase
-            convert(20);
+            convert(window);
         end
         check(trim == expected_code, $sformatf("code %b, expected %b", trim, expected_code));
+        check(trim_half == expected_half, $sformatf("half %b, expected %b", trim_half, expected_half));
         relation = RELATION_TIE;
-        convert(20);
-        convert(20);
+        convert(window);
+        convert(window);
         check(cal_done && lo_a == lo_b && hi_a == hi_b, "tied records");
         scripted = 1'b0;
     endtask
@@ -332,10 +345,16 @@ module seq_tb;
                   $sformatf("hi records %0d and %0d", hi_a, hi_b));
         end
 
-        // ties alternate, starting by clearing
-        scripted_case("=====", 5'b01010);
-        scripted_case("=a=b=", 5'b01100);
-        scripted_case("b=a==", 5'b00110);
+        // at 200 ns ties alternate, starting by clearing
+        scripted_case("=====", 1'b1, 5'b01010, 1'b1);
+        scripted_case("=a=b=", 1'b1, 5'b01100, 1'b1);
+        scripted_case("b=a==", 1'b1, 5'b00110, 1'b1);
+
+        // at 4 us a tie keeps its bit and holds half low
+        scripted_case("=bbbb", 1'b0, 5'b10000, 1'b0);
+        scripted_case("a=bbb", 1'b0, 5'b11000, 1'b0);
+        scripted_case("baab=", 1'b0, 5'b01101, 1'b0);
+        scripted_case("babab", 1'b0, 5'b01010, 1'b1);
 
         $display("seq_tb: %0d checks, %0d failed", checks, failures);
         $finish;
