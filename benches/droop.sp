@@ -40,6 +40,12 @@ xwinb in_b 0 cparasitic c=10f
 xwvca vctl_a 0 cparasitic c=10f
 xwvcb vctl_b 0 cparasitic c=10f
 
+* Starting from zero, ngspice's gmin and source stepping do not reach the operating point with
+* the rings stopped at slow_cold, and the transient fallback that follows leaves it unproven.
+* 100 Tohm from every node to ground lets gmin stepping finish. It draws 0.013 pA from hold at
+* 1.32 V, 0.1 uV over a hold.
+.options rshunt=1e14
+
 .control
 set num_threads=1
 save hold_a hold_b in_a in_b

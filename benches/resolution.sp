@@ -46,6 +46,11 @@ xwoscb osc_b 0 cparasitic c=10f
 xwvcoa vco_a 0 cparasitic c=20f
 xwvcob vco_b 0 cparasitic c=20f
 
+* Starting from zero, ngspice's gmin and source stepping do not reach the operating point with
+* the rings stopped at slow_cold, and the transient fallback that follows leaves it unproven.
+* 100 Tohm from every node to ground (0.01 pA at 1 V) lets gmin stepping finish.
+.options rshunt=1e14
+
 .control
 set num_threads=1
 save osc_a vq#branch

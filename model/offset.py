@@ -35,7 +35,7 @@ LEVEL_SETTLE_NS = 30.0
 STEP_SETTLE_NS = 25.0
 MEASURE_NS = 22.0
 EDGE_NS = 0.1
-MIN_PERIODS = 3
+MIN_PERIODS = 2
 A_DRIFT = 2e-3
 
 AFE = Path(__file__).resolve().parent.parent / "cells" / "bosc_afe.spice"

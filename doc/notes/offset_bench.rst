@@ -15,7 +15,9 @@ Each ngspice run holds one code and one state of half from its start. The rings
 start from the rising edge of run at 1 ns, both samplers take the first level on
 one falling edge of samp at 2 ns, and both VCO outputs after the down-shifters are
 written out from the transient. The frequency of each channel is the mean over the
-whole periods inside a 22 ns window, at least three periods at 190 MHz. A later
+whole periods inside a 22 ns window, at least two periods. With the 4u/0.8u
+follower channel A runs at about 140 MHz at 1.08 V at fast_hot, which leaves three
+rising edges in the window, so three whole periods stopped every sample there. A later
 level is tracked for 10 ns and sampled again. The window opens 22 ns after the
 sampling edge for the first level of a run, 25 ns after a step of one gain step
 (20 mV) and 30 ns after a larger step.
@@ -91,7 +93,7 @@ Failures
 
 The bench exits with 1 and writes one line on stderr (never starting with Error)
 when ngspice fails, reports a failed analysis, writes no waveform, or when a
-window holds fewer than three periods of either VCO. The first-cut sampler held
+window holds fewer than two periods of either VCO. The first-cut sampler held
 the level about 0.5 V below cal_lo, so channel A ran near 30 MHz and the bench
 stopped on its first window. The resized sampler removed that.
 

@@ -1,0 +1,138 @@
+Operating points
+================
+
+Every bench begins with a DC operating point at t=0, and that point must converge
+without ngspice's transient fallback. The fallback ramps the sources from zero and
+integrates, so a latch or a node without a DC path is left wherever the ramp put it.
+
+State at t=0
+------------
+
+The resolution, pulling and droop benches drive bosc_core in the state that it has
+after power-up with reset asserted. Every node then has one DC value. The pulling
+bench has no mux and no level shifter.
+
+====================  =========================  ======================================
+Node                  Value at t=0               Set by
+====================  =========================  ======================================
+ring nodes n1 to n5   n1 low, the others         the stop device on n1, since run is low
+                      alternating                until 1 ns
+hold_a, hold_b        equal to the input         samp high, so each switch tracks
+mux node              the selected input         exactly one path on (resolution, droop)
+level shifters        output at the input level  the input from a source, the pull-down
+                                                 on that side stronger than the pull-up
+trim DAC (pulling)    code 16, half low          sources
+====================  =========================  ======================================
+
+At slow_cold the fallback's operating point was compared node by node with one
+that gmin stepping or Newton reached. The two agree to 0.1 mV on every node of all three
+benches except ten nets of the extracted core, so the state is unique and every
+other node has a DC path.
+
+Resistor bodies of the extracted core
+-------------------------------------
+
+The extraction gives the body of each rppd segment a net of its own. The kit's rppd
+subcircuit connects only the two heads and the substrate, so the body net keeps
+its capacitance (8.2 to 9.5 fF to the substrate, up to 0.45 fF to xva_src and
+xvb_src) and no device. signoff ties each such net to ground through 1e15 ohm.
+The core has ten of them, one in each rppd row of the V-to-I array, including the
+two dummy rows (net_n17_5_n25_91 to net_n17_5_n52_91). They are the only nodes
+that the fallback leaves unsettled, at 4 to 81 mV, where a solved operating point
+puts them at 0 V. They are not why the operating point fails, because with their
+resistors lowered to 1 Gohm the pulling bench still fell back at slow_cold.
+
+Cause
+-----
+
+Started from zero, Newton does not converge in any of the three benches at any
+corner, and ngspice goes on to gmin stepping. At tt and fast_hot dynamic gmin
+stepping completes. At slow_cold the pulling and droop benches also fail true gmin
+stepping and source stepping and run from the fallback, and so did the resolution
+bench in the CI sign-off run at commit 20c49ea. With one more gate, held off, on
+the mux node the resolution bench reached its point by true gmin stepping instead,
+which shows how narrow the margin is.
+
+The solution itself is well conditioned. In the pulling bench at slow_cold, Newton
+started from the solved values (a node set on every node, in a diagnostic copy
+only) converges at once with no shunt. The stopped rings make the start hard. bosc_vco alone, on the schematic
+with vctl and vbp from sources and run low at slow_cold, needs gmin stepping. With
+its ring inverters removed it converges directly.
+
+The solver's own settings gave no consistent result in the pulling bench at
+slow_cold. gmin=1e-10, 100 gmin steps and pivrel=1e-2 left it on the fallback,
+while itl1=1000, pivrel=0.1, pivtol=1e-15 and the KLU solver each got through at a
+different stage, so none of them is used. A node set is not used either, because
+every ring node is an inner node of the drawn core.
+
+Fix
+---
+
+Each of the three benches sets rshunt=1e14, 100 Tohm from every node to ground.
+Newton or dynamic gmin stepping then reaches the
+operating point at every corner in every bench, and at each of the droop bench's
+three levels. The hold node draws 0.013 pA through it at 1.32 V, 0.1 uV over a
+1 us hold. The whole-circuit bench uses 1e12 for its floating mux nodes, but at
+1e12 the droop bench's hold would move by about 9 uV, close to 2 % of droop_mv at
+fast_hot. The operating points with
+1e12 and 1e15 agree to within 10 uV on every node of the droop bench at slow_cold.
+
+Runs
+----
+
+Each bench from `signoff sim signoff/bosc.toml BENCH --corner CORNER --out
+build/opfix/BENCH_CORNER`, bosc_core from its extracted layout and the other
+blocks as schematics. The earlier figures and operating points are from the CI
+sign-off run at commit 20c49ea. CI runs the droop bench at fast_hot only, so its
+operating points at slow_cold and tt come from the deck's operating point alone,
+solved by ngspice from a copy of the deck under signoff's corner header.
+
+=============  =========  ==========================  ==============================
+Bench          Corner     Before                      With rshunt=1e14
+=============  =========  ==========================  ==============================
+resolution     slow_cold  fallback                    dynamic gmin stepping
+resolution     tt         dynamic gmin stepping       dynamic gmin stepping
+resolution     fast_hot   dynamic gmin stepping       dynamic gmin stepping
+pulling        slow_cold  fallback                    dynamic gmin stepping
+pulling        tt         dynamic gmin stepping       dynamic gmin stepping
+pulling        fast_hot   dynamic gmin stepping       Newton
+droop          slow_cold  fallback                    dynamic gmin stepping, 3 levels
+droop          tt         dynamic gmin stepping       dynamic gmin stepping, 3 levels
+droop          fast_hot   dynamic gmin stepping       dynamic gmin stepping, 3 levels
+=============  =========  ==========================  ==============================
+
+================  =========  ======  ======
+Figure            Corner     Before  Now
+================  =========  ======  ======
+resolution_mv     tt         1.776   1.781
+resolution_mv     slow_cold  2.211   2.210
+resolution_mv     fast_hot   1.423   1.407
+f_mid_mhz         tt         356.3   356.0
+f_mid_mhz         slow_cold  400.4   400.4
+f_mid_mhz         fast_hot   286.1   286.1
+droop_mv          tt                 0.204
+droop_mv          slow_cold          0.069
+droop_mv          fast_hot   0.521   0.520
+pedestal_mv       fast_hot   64.35   64.35
+feedthrough_pct   fast_hot   10.73   10.73
+lock_mv           all three  0       0
+split_error_pct   tt         0.746   0.746
+split_error_pct   slow_cold  0.478   0.381
+split_error_pct   fast_hot   0.761   0.736
+================  =========  ======  ======
+
+These runs were made with the 4u/1u follower on its 2u/2u source, while the mux
+carried a fourth gate on its output node (a 12u/0.6u NMOS held off, since removed).
+The resolution bench without the shunt, run on the same tree through a copy of the
+deck, gave 1.781 mV at tt and 1.406 mV at fast_hot, so the change since the CI run
+comes from that gate and not from the shunt. The pulling bench has no mux and
+reads the same at tt to every printed digit. Its split_error_pct moved by 0.1 at
+slow_cold, where the earlier run started from the fallback, which is about 1.5 ppm
+of the ring frequency.
+
+With the 4u/0.8u follower and the three-gate mux, each bench's operating point
+alone, solved from a copy of the deck under signoff's corner header, converges by
+Newton or dynamic gmin stepping at every corner and at each droop level. Without
+the shunt the pulling bench still falls back at slow_cold. The droop edge and
+crossing runs on these cells (Sample clock edges and the hold, Corner crossings)
+reached every operating point without the fallback.
