@@ -31,7 +31,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - Droop at fast_hot and 1.32 V. A dummy driven by samp itself turns on before the switch opens, and the uncancelled pedestal forward-biases the hold-side junction at 105 C.
      - high
      - Two inverters in series, the second driving the dummy, so the dummy turns on after the switch has opened. Pedestal of 60 mV at most.
-     - droop bench (pedestal_mv, droop_rail_fall_mv) at fast_hot in sign-off, and by hand at tt and slow_cold. The runs with samp fall times of 50 and 300 ps were made once at fast_hot on the schematic (make droop-edges, doc/notes/droop_edges.rst) and gave 1.45 to 1.65 mV with the 8u/2u follower that has since been replaced. They have not been rerun (signoff/pending).
+     - droop bench (pedestal_mv, droop_rail_fall_mv) at fast_hot in sign-off, and by hand at tt and slow_cold. The runs with samp fall times of 50, 100 and 300 ps at fast_hot on the extracted core with the 4u/0.8u follower (make droop-edges) give droop_mv 0.418, 0.462 and 0.459 mV, where the 8u/2u follower on the schematic gave 1.45 to 1.65 mV (doc/notes/droop_edges.rst). The pedestal is 66 to 69 mV, over its 60 mV budget (signoff/pending).
    * - DR5
      - The search truncates, and at 200 ns windows ties are common and were always broken one way.
      - high
@@ -61,21 +61,21 @@ The plan was reviewed twice before design work, each time from the requirements 
      - 8 mismatch samples at tt trimmed at cal_lo to about 1 mV reach 6.7 mV at 1.30 V. The channel slopes differ by about 2 % sigma, and the offset bench measured at cal_lo alone.
      - high
      - offset_mv is the worst over 1.08, 1.20 and 1.32 V at the picked code, each level with its own local slope. The devices that set the channel gain were resized from a one-device-at-a-time Pelgrom sweep (make vco-mismatch), which left the gain mismatch near 1.3 % sigma (doc/notes/vco_mismatch.rst). The search therefore balances the channels in the middle of the rail, with cal_lo and cal_hi selected together, so that the gain error acts over 0.12 V on either side (doc/notes/mid_balance.rst).
-     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at tt in sign-off, at slow_cold and fast_hot once outside CI (doc/notes/offset_bench.rst)
+     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at tt in sign-off and at slow_cold and fast_hot once outside CI: worst 5.03, 4.25 and 4.27 mV, so the row is missed at tt by one sample; gain mismatch 1.45, 1.64 and 1.18 % sigma (doc/notes/offset_bench.rst, signoff/pending)
    * - FC2
      - Untrimmed offset sigma 12.5 mV at tt and 14.1 mV at slow_cold against a trim range of +-39 mV.
      - medium
      - The fixed-current units and the other devices that dominate were enlarged for a sigma of 9.5 mV at most.
-     - offset bench (offset_untrimmed_mv per sample), its sigma at three corners in doc/notes/offset_bench.rst
+     - offset bench (offset_untrimmed_mv per sample): sigma 9.63, 11.35 and 8.60 mV at tt, slow_cold and fast_hot over 20 samples, so the target is missed at tt and slow_cold, with codes 7 to 25 reached (doc/notes/offset_bench.rst, signoff/pending)
    * - FC3
      - The system bench has identical channels, so its search never meets a real offset in CI.
      - medium
      - make system-mismatch runs the whole-circuit bench on 3 fixed-seed mismatch samples at each corner from a configuration outside signoff/, with each sample's code beside the offset bench's code.
-     - the recorded make system-mismatch run
+     - the recorded make system-mismatch run: 7 conversions and at most 1 count at tt and slow_cold, 2 counts in 2 of 3 samples at fast_hot, where every code lies two below the offset bench's (doc/notes/system_mismatch.rst, signoff/pending)
    * - FC4
      - The rings started only from an initial condition on an inner ring node, which an extracted netlist renames, and the system bench's operating point converged only through the transient fallback.
      - high
-     - A stop device on n1 of each ring holds it while run (rst_n level-shifted) is low. No bench sets an initial condition. model/spice.py fails a run on an initial condition for a missing node or a transient operating point. The system bench sets rshunt=1e12 because the logic's outputs leave every mux path off at the operating point.
+     - A stop device on n1 of each ring holds it while run (rst_n level-shifted) is low. No bench sets an initial condition. model/spice.py fails a run on an initial condition for a missing node or a transient operating point. The system bench sets rshunt=1e12 because the logic's outputs leave every mux path off at the operating point, and the resolution, pulling and droop benches set rshunt=1e14, because the stopped rings keep gmin stepping from finishing at slow_cold (doc/notes/operating_points.rst).
      - system bench (startup_a_ns, startup_b_ns) at every corner; doc/notes/ring_startup.rst; tests/test_spice.py
    * - FC5
      - The sampler scales the input by 0.87 to 0.93 and delays the sampling instant by 165 to 228 ps, and the rail feeds through during hold.

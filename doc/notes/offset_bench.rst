@@ -113,9 +113,41 @@ held level is within 0.4 mV of a 40 ns track at every level.
 Results
 -------
 
-From `signoff sim signoff/bosc.toml offset --corner tt --samples 20 -j 3` with the
-drawn core simulated from its extracted layout, the follower at 4u/1u and the
-other blocks on the schematic, 20 fixed-seed samples.
+From `signoff sim signoff/bosc.toml offset --corner CORNER --samples 20 -j 4` at
+each corner, with the drawn core simulated from its extracted layout, the search
+in the middle of the rail, the 4u/0.8u follower and the other blocks on the
+schematic, 20 fixed-seed samples. The tt run is the row offset_trimmed; the
+slow_cold and fast_hot runs were made once outside CI.
+
+=========================== =================== =================== ===================
+Figure over 20 samples      tt                  slow_cold           fast_hot
+=========================== =================== =================== ===================
+offset_mv, worst            5.03 (1 above 5,    4.25 (2 above 3.5)  4.27 (2 above 3.5)
+                            3 above 3.5)
+offset_low_mv               -2.91 to 2.69       -3.77 to 3.89       -3.10 to 2.28
+offset_mid_mv               -1.64 to 0.78       -1.54 to 0.49       -1.82 to 1.12
+offset_high_mv              -5.03 to 2.78       -4.25 to 3.03       -4.27 to 1.68
+offset_cal_mv, worst        1.35                0.93                1.53
+residual_mv, mean           -0.14               -0.01               0.02
+trim_half low               2 of 20             7 of 20             4 of 20
+gain_mismatch_pct           -3.07 to 2.01       -3.60 to 3.13       -2.26 to 1.34
+gain_mismatch_pct, sigma    1.45                1.64                1.18
+untrimmed_signed_mv, sigma  9.63                11.35               8.60
+offset_untrimmed_mv, worst  20.6                21.3                23.8
+trim_code                   7 to 21             7 to 25             8 to 19
+half_step_mv                0.65 to 1.62        0.57 to 1.15        0.62 to 1.64
+kvco_mhz_per_v              702 to 739          519 to 550          728 to 760
+kvco_high_mhz_per_v         603 to 646          459 to 489          819 to 854
+f_a_mhz                     299 to 321          363 to 381          209 to 230
+=========================== =================== =================== ===================
+
+The row is met at slow_cold and fast_hot and missed at tt by one sample, 5.03 mV
+at 1.32 V with a gain mismatch of -3.07 %. The worst offsets lie at the ends of
+the rail and grow with the gain mismatch, as expected once the residual at the
+search's level is small. The gain mismatch misses 0.6 % sigma at every corner, and
+the untrimmed sigma misses its 9.5 mV target at tt and slow_cold.
+
+With the search on cal_lo and the 4u/1u follower, the same 20 samples at tt gave:
 
 =========================== =================
 Figure over 20 samples      tt, extracted core
@@ -137,15 +169,8 @@ kvco_high_mhz_per_v         536 to 582
 f_a_mhz                     289 to 310
 =========================== =================
 
-offset_mv misses the 3.5 mV design target and, in one sample, the 5 mV row, and
-the gain mismatch misses 0.6 % sigma. The worst offset lies at 1.32 V in every
-sample above 3 mV and grows nearly linearly from cal_lo, as a gain error does. The
-untrimmed sigma meets the 9.5 mV target at tt. The first cut gave 12.5 mV
-untrimmed sigma and about 2 % gain sigma at tt.
-
-The 20 samples ran three at a time in 52.3 CPU minutes on a machine shared with
-other runs, 157 s a sample, above the 2 minute budget. A single no-mismatch
-sample of a 15 ns longer schedule took 119 s.
+There the worst offset lay at 1.32 V in every sample above 3 mV and grew nearly
+linearly from cal_lo, as a gain error does.
 
 Before the core was drawn, the same bench ran on the schematic with the follower
 at 8u/2u, once as above, when the cell had already lost its ring wire loads, and
@@ -167,6 +192,4 @@ f_a_mhz                     480 to 506        261 to 278        274 to 289
 =========================== ================= ================= =================
 
 Without the wire loads the rings run near 490 MHz, are less starved and every
-mismatch term grows. The slow_cold set is the first one with rshunt. The 20-sample
-runs at slow_cold and fast_hot on the extracted core were not made, because tt
-does not meet the targets yet.
+mismatch term grows. The slow_cold set is the first one with rshunt.

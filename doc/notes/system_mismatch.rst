@@ -32,19 +32,33 @@ the range is flagged.
 Results
 -------
 
-Checked with `make system-mismatch MISMATCH_SAMPLES=2 MISMATCH_CORNERS=tt` on the
-schematic, with the cells that have the 8u sampler dummy. Each system run took
-about 23 minutes with two running side by side, each offset sample about 3 minutes.
+From `signoff sim sizing/system_mismatch.toml system offset --samples 3 --corner
+tt,slow_cold,fast_hot -j 3`, the command that `make system-mismatch` runs, with
+bosc_core from its extracted layout and the other blocks as schematics, the search
+in the middle of the rail and the 4u/0.8u follower. Each system run took 20 to 27
+minutes with three running beside other work.
 
-======  ===========  ============  ============  ==========  ==========
-Sample  Conversions  Left (count)  Step counts   Code, whole  Code, offset
-                                                 circuit      bench
-======  ===========  ============  ============  ==========  ==========
-1       7            1             59.5          23          25
-2       7            0             58            22          22
-======  ===========  ============  ============  ==========  ==========
+=========  ======  ===========  ============  ===========  ==========  ============
+Corner     Sample  Conversions  Left (count)  Step counts  Code, whole Code, offset
+                                                           circuit     bench
+=========  ======  ===========  ============  ===========  ==========  ============
+tt         1       7            1             71.5         15          15
+tt         2       7            1             68           17          18, half low
+tt         3       7            1             71.5         14          14
+slow_cold  1       7            0             53           15          16
+slow_cold  2       7            0             53.5         19          21, half low
+slow_cold  3       7            1             55.5         14          16, half low
+fast_hot   1       7            1             72.5         12          14
+fast_hot   2       7            2 (missed)    69.5         14          16, half low
+fast_hot   3       7            2 (missed)    69.5         11          13
+=========  ======  ===========  ============  ===========  ==========  ============
 
-At 200 ns a count is about three trim steps at tt (the offset bench's search moved
-by about 6.9 counts a code over 4 us), so a code two steps from the offset bench's
-is within the one count that the calibration may leave. The full
-set of 3 samples at three corners has not been run.
+At 200 ns a count is about three trim steps at tt and two at fast_hot, so a code
+one or two steps from the offset bench's is within the calibration's resolution.
+At fast_hot, though, every code lies two below the offset bench's, and two of the
+three samples leave 2 counts, against the 1 count of the cal_residual row. The
+whole-circuit bench samples channel B 4 ns after channel A, while the offset bench
+samples both on one edge. A hand run of the offset bench's deck at tt with the
+same 4 ns skew put B 0.9 mV faster than without it, through cal_lo as well as with
+both levels selected, so the skew itself moves the balance. The cause at fast_hot
+has not been run down (signoff/pending).

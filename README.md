@@ -13,7 +13,7 @@ rail, cal_lo, cal_hi
 
 ## Status
 
-Every block of both channels is on transistors, with the logic that it needs. bosc_core (both samplers with their hold capacitors and both VCOs) is drawn by layout/core.py, passes DRC and LVS in signoff/bosc_core.toml, and every bench of signoff/bosc.toml simulates it from its extracted layout (capacitance only). The other blocks stay schematics. The model, the estimator, the logic's OpenROAD flow and the datasheet are not built. The offset over the rail misses its row because the channels' gains differ by about 2 %. Everything that is not built or not met is listed in signoff/pending, which CI prints.
+Every block of both channels is on transistors, with the logic that it needs. bosc_core (both samplers with their hold capacitors and both VCOs) is drawn by layout/core.py, passes DRC and LVS in signoff/bosc_core.toml, and every bench of signoff/bosc.toml simulates it from its extracted layout (capacitance only). The other blocks stay schematics. The start-up search balances the channels in the middle of the rail, with cal_lo and cal_hi selected together (doc/notes/mid_balance.rst). The model, the estimator, the logic's OpenROAD flow and the datasheet are not built. The offset over the rail misses its row at tt in one of 20 samples, because the channels' gains still differ by about 1.5 % sigma. Everything that is not built or not met is listed in signoff/pending, which CI prints.
 
 The drawn core measures 86 um by 102 um (doc/notes/core_layout.rst).
 
@@ -25,20 +25,20 @@ The offset row is the worst of 20 fixed-seed mismatch samples at tt.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| resolution.resolution_mv | <= 5 mV | 1.78 | 2.21 | 1.42 |
-| resolution.f_mid_mhz | 250 to 330 MHz at tt (design target) | 356 | 400 | 286 |
-| tracking.bw_ghz (bosc.toml) | >= 1 GHz | 1.530 | 1.274 | 1.689 |
-| droop.droop_mv | <= 1 mV at fast_hot | | | 0.521 |
-| offset.offset_mv | <= 5 mV, 20 samples | 8.13 (missed) | | |
+| resolution.resolution_mv | <= 5 mV | 1.57 | 2.07 | 1.53 |
+| resolution.f_mid_mhz | 250 to 330 MHz at tt, 200 to 450 MHz over the corners (design target) | 316 | 376 | 227 |
+| tracking.bw_ghz (bosc.toml) | >= 1 GHz | 1.547 | 1.287 | 1.708 |
+| droop.droop_mv | <= 1 mV at fast_hot | | | 0.462 |
+| offset.offset_mv | <= 5 mV, 20 samples | 5.03 (missed, 1 of 20) | 4.25 (one-off) | 4.27 (one-off) |
 | system.cal_conversions | <= 7 | 7 | 7 | 7 |
-| system.cal_residual_counts | <= 1 count | 1 | 0 | 0 |
-| system.step_counts | >= 20 counts | 67 | 50 | 76.5 |
-| system.iddq_ma | <= 0.9 mA at tt | 0.592 | 0.564 | 0.594 |
-| system.startup_ns | reported | 8.69 | 10.80 | 3.81 |
+| system.cal_residual_counts | <= 1 count | 1 | 1 | 1 |
+| system.step_counts | >= 20 counts | 70 | 53.5 | 73 |
+| system.iddq_ma | <= 0.9 mA at tt | 0.552 | 0.537 | 0.529 |
+| system.startup_ns | reported | 8.60 | 10.73 | 3.86 |
 | pulling.lock_mv | <= 1.25 mV (own row) | 0 | 0 | 0 |
 | rtl.failures | 0 | 0 | | |
 
-Every figure comes from the clean-clone CI run of `signoff run signoff/bosc.toml` at commit 20c49ea, with bosc_core simulated from its extracted layout (capacitance only) and the other blocks as schematics. The rtl figure comes from the RTL in Icarus. signoff/bosc_core.toml in the same run passed DRC, LVS and its tracking row on the extracted core (doc/notes/core_layout.rst gives 1.146 GHz at slow_cold for its bench). Three planted faults are caught: the mux's rail NMOS written 4.8u wide (tracking_bw), the switch's n-well tied to vddq in layout/core.py (LVS), and the sequencer's comparison inverted (logic_bench).
+Every figure comes from the clean-clone CI run of `signoff run signoff/bosc.toml` at commit a1251a0, with bosc_core simulated from its extracted layout (capacitance only) and the other blocks as schematics, except the offset figures at slow_cold and fast_hot, which come from `signoff sim signoff/bosc.toml offset --corner CORNER --samples 20` on the same cells outside CI (doc/notes/offset_bench.rst). The rtl figure comes from the RTL in Icarus. signoff/bosc_core.toml in the same run passed DRC, LVS and its tracking row on the extracted core. Three planted faults are caught: the mux's rail NMOS written 4.8u wide (tracking_bw), the switch's n-well tied to vddq in layout/core.py (LVS), and the sequencer's comparison inverted (logic_bench).
 
 ## Use
 
@@ -46,7 +46,7 @@ signoff is a tool that the project needs (it is installed on the build machine, 
 
 | Command | What it does |
 |---|---|
-| `make system` | runs the whole-circuit bench at tt (about 16 minutes on one core) |
+| `make system` | runs the whole-circuit bench at tt (about 20 minutes on one core) |
 | `make test` | runs the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws bosc_core into build/gds/bosc_core.gds (`make layout-picture` redraws doc/core_layout.png) |
 | `make core-parasitics` | extracts the core and prints each ring node's wiring and its coupling to the other channel |
@@ -54,6 +54,7 @@ signoff is a tool that the project needs (it is installed on the build machine, 
 | `make droop-edges` | runs the droop bench with samp fall times of 50 and 300 ps at fast_hot |
 | `make system-mismatch` | runs the whole-circuit bench on 3 mismatch samples at each corner |
 | `make vco-mismatch` | perturbs each VCO and follower device by its Pelgrom sigma (doc/notes/vco_mismatch.rst) |
+| `make midlevel-sizing` | gives the level, current and path resistance with cal_lo and cal_hi selected together |
 
 `bash .ci/run` installs the packages, builds the logic and runs `make test`.
 
