@@ -146,7 +146,9 @@ extracted core.
 The tracking bench of the core (`signoff sim signoff/bosc_core.toml tracking
 --corner CORNER`) gives bw_ghz 1.146 at slow_cold, 1.369 at tt and 1.505 at
 fast_hot with the 7.5u dummy, and `signoff run signoff/bosc_core.toml --only
-drc,lvs` passes.
+drc,lvs` passes. Those figures were taken with the 8u/2u follower on hold.
+With the 4u/0.8u follower the same bench gives 1.287 GHz at slow_cold, 1.547 GHz
+at tt and 1.708 GHz at fast_hot (CI sign-off run at commit a1251a0).
 
 Open items
 ----------
