@@ -257,7 +257,8 @@ class Sample:
 def local_slope(sample, code, half, level):
     """Mean of both channels' Hz per volt over the gain step from level to its partner.
 
-    The mid tap takes the slope at its own voltage on the cal_lo path.
+    The search's level, with both calibration levels selected, takes the slope at 1.20 V on the
+    cal_lo path.
     """
     level = volts(level)
     partner = SLOPE_PARTNERS[level]

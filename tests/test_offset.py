@@ -176,7 +176,7 @@ def test_moved_channel_a_fails(moved):
 
 
 class LinearSample:
-    """Channel B reaches A at the code match at the mid tap; B's gain is A's times (1 + gain_error)."""
+    """Channel B reaches A at the code match on both calibration levels; B's gain is A's times (1 + gain_error)."""
 
     def __init__(self, match, gain_error=0.0):
         self.match = match
@@ -230,7 +230,7 @@ def test_gain_mismatch_moves_the_offset_over_the_rail(gain_error, high_mv, low_m
     code = figures["trim_code"]
     for name, level in [("offset_low_mv", 1.08), ("offset_mid_mv", 1.20), ("offset_high_mv", 1.32)]:
         assert figures[name] == pytest.approx(expected_mv(sample, code, level), rel=1e-6)
-    # 2 % of gain is 2.4 mV at 0.12 V from the mid tap, on top of the 0.5 mV residual
+    # 2 % of gain is 2.4 mV at 0.12 V from the search's level, on top of the 0.5 mV residual
     assert figures["offset_high_mv"] == pytest.approx(high_mv, rel=1e-6)
     assert figures["offset_low_mv"] == pytest.approx(low_mv, rel=1e-6)
     assert figures["offset_mv"] == pytest.approx(2.9 / (1 + gain_error / 2), rel=1e-6)

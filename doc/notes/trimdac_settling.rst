@@ -74,3 +74,17 @@ are in trimdac_design.rst.
 
 The offset bench still sets half before each run starts and refuses a change of
 half within a run. That restriction came from this failure.
+
+Larger unit devices
+-------------------
+
+The trim DAC's DNL limits the offset left by the search, because a step next to
+a carry can be 0.3 step larger than its neighbours (in one offset-bench sample at
+tt, codes 18, 19 and 20 gave 6, 6 and 8 counts per step at 4 us). Units of four
+times the area at the same W/L (2u/32u, half 2u/64u) were tried in a copy of the
+cell to halve it. `make trimdac-sizing` in that copy gave 104.9 nA a unit at tt
+against 96.3 nA and put code 16 1.43 steps away from the fixed source, against
+0.18. `make trimdac-settling` gave 2.06 steps of error 50 ns after a change to code
+24 and 13.2 steps after 00000 to 11111 at tt, against at most 0.05 and 0.14 with
+the present cell, because every switched source node now charges four times the
+gate area through the clamp. The larger units were not kept.
