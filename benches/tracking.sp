@@ -43,6 +43,7 @@ xwvcb vctl_b 0 cparasitic c=10f
 
 .control
 set num_threads=1
+set wr_singlescale
 save hold_a
 let bw = vector(3)
 let index = 0
@@ -53,6 +54,7 @@ foreach level 1.08 1.20 1.32
   let gain = db(v(hold_a))
   let target = gain[0] - 3
   meas ac f3db when gain=$&target fall=1
+  wrdata tracking_$level gain
   let bw[index] = f3db/1e9
   let index = index + 1
 end

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from model import calibration, spice
+from model import calibration, sequencer, spice
 
 CAL_LO = 1.12
 CAL_HI = 1.28
@@ -297,16 +297,43 @@ def worst(offsets):
     return max(offsets, key=abs)
 
 
+def check_rtl(sample, phases, code, half, trace):
+    """The sequencer RTL in Icarus must visit the same codes and pick the same code and half.
+
+    It sees the frequencies that the search measured, and nothing else, so a code that the search
+    did not visit stops it.
+    """
+    entries = {("mid", visited, False): (sample.frequency_a, sample.frequency_a + difference(sample, visited, False))
+               for visited, _, _ in trace}
+    folder = Path(sample.folder, "sequencer")
+    try:
+        result = sequencer.run(entries, phases, folder)
+    except sequencer.Unmeasured as unmeasured:
+        raise spice.SimulationError(f"the search and the sequencer RTL part: {unmeasured}") from None
+    visited = [(item.code, item.count_a, item.count_b) for item in result.conversions]
+    if (result.code, result.half) != (code, half) or visited != trace:
+        raise spice.SimulationError(
+            f"the sequencer RTL picked code {result.code} half {int(result.half)} through {visited}, "
+            f"the search code {code} half {int(half)} through {trace}")
+
+
 def measure(sample, seed):
     """The sequencer's search on one sample; returns the figures by name and the search's conversions."""
     sample.simulate(calibration.CODE_MID, [(MID, False)])
 
     # B's ring moves A slightly through the shared bias, so B is counted as the difference of one run
-    phases = random.Random(seed)
+    generator = random.Random(seed)
+    phases = []
+
+    def next_phases():
+        phases.append((generator.random(), generator.random()))
+        return phases[-1]
+
     code, half, trace = calibration.search(
         lambda: sample.frequency_a,
         lambda visited, half: sample.frequency_a + difference(sample, visited, half),
-        WINDOW_S, lambda: (phases.random(), phases.random()))
+        WINDOW_S, next_phases)
+    check_rtl(sample, phases, code, half, trace)
 
     # the picked code and half, as from conversion 6 on, at every level in one run
     sample.simulate(code, rail_points(half))
@@ -347,6 +374,7 @@ def main():
     spice.write_spiceinit(corner["SIGNOFF_DIR"])
 
     figures, trace = measure(Sample(corner), seed)
+    print("sequencer RTL in Icarus: same conversions, code and half as the search")
     for number, (visited, count_a, count_b) in enumerate(trace, 1):
         print(f"conversion {number}: code {visited:2d} count_a {count_a} count_b {count_b}")
     for name, value in figures.items():

@@ -1,3 +1,4 @@
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -184,6 +185,7 @@ class LinearSample:
         self.frequency_a = None
         self.largest_move = 0.0
         self.runs = []
+        self.folder = tempfile.mkdtemp(prefix="offset_")
 
     def simulate(self, code, points):
         self.frequency_a = FREQUENCY_A
@@ -305,3 +307,15 @@ def test_run_that_writes_no_waveform_fails(tmp_path):
     sample = offset.Sample(corner(tmp_path), lambda deck_text, folder, stem, names: {})
     with pytest.raises(spice.SimulationError):
         sample.frequencies(9, True, 1.20)
+
+
+def test_a_search_that_parts_from_the_rtl_fails(monkeypatch):
+    search = calibration.search
+
+    def drifting(*arguments, **options):
+        code, half, trace = search(*arguments, **options)
+        return code ^ 1, half, trace
+
+    monkeypatch.setattr(calibration, "search", drifting)
+    with pytest.raises(spice.SimulationError, match="sequencer RTL"):
+        offset.measure(LinearSample(9.3), 3)
