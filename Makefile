@@ -28,3 +28,4 @@ clean:
 
 include $(wildcard sizing/*.mk)
 include layout/layout.mk
+-include flow/flow.mk

@@ -11,6 +11,7 @@ module bosc_counter (
     logic [1:0] enable_sync;
     logic [1:0] clear_sync;
     logic       counter_rst_n;
+    logic       carry_clock;
 
     // enable and clear into the vco domain
     always_ff @(posedge vco or negedge rst_n) begin
@@ -35,8 +36,17 @@ module bosc_counter (
             count[0] <= ~count[0];
     end
 
-    // upper stages at half the vco rate, clocked by the carry out of the first
-    always_ff @(negedge count[0] or negedge counter_rst_n) begin
+    // The upper stages count on the falling edge of count[0]. Synthesis
+    // instantiates a named kit inverter here, so the flow has a gate after the
+    // register to carry the divided clock.
+`ifdef SYNTHESIS
+    sg13g2_inv_1 carry_inverter (.A(count[0]), .Y(carry_clock));
+`else
+    assign carry_clock = ~count[0];
+`endif
+
+    // upper stages at half the vco rate
+    always_ff @(posedge carry_clock or negedge counter_rst_n) begin
         if (!counter_rst_n)
             count[11:1] <= 11'd0;
         else
