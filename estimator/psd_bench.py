@@ -1,5 +1,6 @@
 """Recovered PSD of a 32 MHz square wave on the rail, through the model, count files and the estimator."""
 
+import functools
 import math
 import sys
 from pathlib import Path
@@ -32,6 +33,26 @@ def square_rail(time_s):
     phase = time_s % PERIOD_S
     triangle = PERIOD_S / 4 - abs((phase - PERIOD_S / 4 + PERIOD_S / 2) % PERIOD_S - PERIOD_S / 2)
     return RAIL_V + SQUARE_V * max(-1.0, min(1.0, 2 * triangle / EDGE_S))
+
+
+@functools.cache
+def running_integral():
+    """The rail's integral over one period at 0.3 ps steps."""
+    grid = np.linspace(0.0, PERIOD_S, 100001)
+    values = np.array([square_rail(time) for time in grid])
+    return grid, np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))])
+
+
+def cycle_integral(time_s):
+    """Integral of the rail from zero to time_s."""
+    grid, running = running_integral()
+    whole, phase = divmod(time_s, PERIOD_S)
+    return whole * running[-1] + float(np.interp(phase, grid, running))
+
+
+def square_mean(start_s, end_s):
+    """The rail's mean over a count window, which the held level follows through the feedthrough."""
+    return (cycle_integral(end_s) - cycle_integral(start_s)) / (end_s - start_s)
 
 
 def expected_power(harmonic):
@@ -75,7 +96,8 @@ def write_counts(parameters, folder, seed):
     paths = []
     for step, skew in enumerate(skews()):
         instants = times.random(SAMPLES) * PERIOD_S
-        pairs = chain.convert_pairs(parameters, square_rail, instants, skew, WINDOW_S, seed * 1000 + step)
+        pairs = chain.convert_pairs(parameters, square_rail, instants, skew, WINDOW_S, seed * 1000 + step,
+                                    rail_mean=square_mean)
         path = Path(folder) / f"psd_skew_{step:02d}.counts"
         countfile.write(path, header(parameters, records, skew), instants,
                         [pair[0] for pair in pairs], [pair[1] for pair in pairs])

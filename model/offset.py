@@ -33,9 +33,9 @@ TRACK_NS = 10.0
 SAMPLE_SETTLE_NS = 22.0
 LEVEL_SETTLE_NS = 30.0
 STEP_SETTLE_NS = 25.0
-MEASURE_NS = 22.0
+MEASURE_NS = 30.0
 EDGE_NS = 0.1
-MIN_PERIODS = 2
+MIN_PERIODS = 3
 A_DRIFT = 2e-3
 
 AFE = Path(__file__).resolve().parent.parent / "cells" / "bosc_afe.spice"

@@ -104,3 +104,13 @@ def test_header_refers_the_curvature_through_the_sampler_gain():
     assert header.curvature_b == pytest.approx(-400.0)
     assert (header.cal_lo_v, header.cal_hi_v) == (1.12, 1.28)
     assert (header.lo_a, header.hi_b, header.skew_s) == (289, 388, PERIOD_S / 8)
+
+
+def test_window_mean_of_the_square_wave():
+    period = psd_bench.PERIOD_S
+    assert psd_bench.square_mean(0.0, 32 * period) == pytest.approx(psd_bench.RAIL_V, abs=1e-9)
+    # the high half, between the edges' middles
+    assert psd_bench.square_mean(0.0, period / 2) == pytest.approx(psd_bench.RAIL_V + psd_bench.SQUARE_V * (
+        1 - psd_bench.EDGE_S / 2 / (period / 2)), rel=1e-6)
+    assert psd_bench.square_mean(period / 2, period) == pytest.approx(psd_bench.RAIL_V - psd_bench.SQUARE_V * (
+        1 - psd_bench.EDGE_S / 2 / (period / 2)), rel=1e-6)

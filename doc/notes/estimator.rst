@@ -190,43 +190,37 @@ relative_error_db.
 Results
 -------
 
-From `signoff sim signoff/bosc.toml psd --corner tt --out build/estimator/psd`,
-with the model fitted from block runs with bosc_core extracted (capacitance only)
-and the other blocks as schematics. The bench took 3 minutes 45 seconds, most of
-it in the block runs. The fit gave a feedthrough of 9.7 %, a sampler gain of
-1.011 and an aperture of 256 ps.
+From `signoff sim signoff/bosc.toml psd --corner tt --out build/lead/psd`, with the
+model fitted from block runs with bosc_core extracted (capacitance only) and the
+other blocks as schematics, and the model's feedthrough taken over the count
+window. The bench took about 4 minutes, most of it in the block runs.
 
 =================== =========
 Figure              tt
 =================== =========
-harmonic_error_db   1.19
-harmonic_3_db       -0.34
-harmonic_5_db       -1.19
-harmonic_7_db       -0.54
-harmonic_9_db       -0.44
-fundamental_db      -0.94
-relative_error_db   0.60
-even_dbc            -13.2
+harmonic_error_db   0.78
+harmonic_3_db       -0.77
+harmonic_5_db       -0.78
+harmonic_7_db       -0.75
+harmonic_9_db       -0.60
+fundamental_db      -0.79
+relative_error_db   0.20
+even_dbc            -33.7
 =================== =========
 
-The stretch row is missed, and the even lines show why. The model adds the rail's
-feedthrough into the held level as the rail at the start of the conversion window
-less the rail at the sampling instant. The count integrates the held level over
-the whole window, however, and the 1 us window holds exactly 32 periods of the
-square wave. Taking the rail at one instant, 10 ns after B's sample, puts a copy
-of the rail at that instant into both channels. That copy is correlated with both
-samples, is not even in lag, and leaks into the even lines and unevenly into the
-odd ones.
+The stretch row is met. Every line lies about 0.8 dB low, and that common loss is
+the feedthrough (9.7 % at tt): during the count the held level follows the rail
+with the sampler's gain less the feedthrough, while the static calibration levels
+see the full gain.
 
-The fix belongs in the model, where the feedthrough term should take the rail's
-mean over the window. The same fitted parameters were run once more through a
-one-off script in which the model's feedthrough used the rail's mean over the
-window (midpoint rule, 256 points). The worst error became 0.76 dB, the odd lines
-lay 0.60 to 0.76 dB low, relative_error_db was 0.16 dB and the even lines were at
--35.6 dBc. The common loss is the feedthrough, since the held level then follows
-the rail with the sampler gain less the feedthrough, while the static calibration
-levels see the full gain.
-
-The same fitted parameters converted with seeds 1 to 6 give harmonic_error_db
-from 1.16 to 1.25 dB, with the 5th line the worst every time, so the miss is not
-sampling scatter.
+A first run missed the row with 1.19 dB (the 5th line; even lines at -13.2 dBc).
+The model then added the feedthrough as the rail at the start of the conversion
+window less the rail at the sampling instant. The count integrates the held level
+over the whole window, and the 1 us window holds exactly 32 periods of the square
+wave, so taking the rail at one instant, 10 ns after B's sample, put a copy of the
+rail at that instant into both channels. That copy is correlated with both
+samples, is not even in lag, and leaked into the even lines and unevenly into the
+odd ones. The model's feedthrough term now takes the rail's mean over the window,
+which the psd bench gives in closed form from the square wave's integral over one
+period. With the first model the same fitted parameters gave 1.16 to 1.25 dB for
+seeds 1 to 6, so that miss was not sampling scatter.
