@@ -15,9 +15,9 @@ Each ngspice run holds one code and one state of half from its start. The rings
 start from the rising edge of run at 1 ns, both samplers take the first level on
 one falling edge of samp at 2 ns, and both VCO outputs after the down-shifters are
 written out from the transient. The frequency of each channel is the mean over the
-whole periods inside a 22 ns window, at least two periods. With the 4u/0.8u
-follower channel A runs at about 140 MHz at 1.08 V at fast_hot, which leaves three
-rising edges in the window, so three whole periods stopped every sample there. A later
+whole periods inside a 30 ns window, at least three periods. With the 4u/0.8u
+follower channel A runs at about 140 MHz at 1.08 V at fast_hot, and 30 ns holds
+four rising edges at that rate whatever the ring's phase. A later
 level is tracked for 10 ns and sampled again. The window opens 22 ns after the
 sampling edge for the first level of a run, 25 ns after a step of one gain step
 (20 mV) and 30 ns after a larger step.
@@ -92,8 +92,10 @@ Failures
 --------
 
 The bench exits with 1 and writes one line on stderr (never starting with Error)
-when ngspice fails, reports a failed analysis, writes no waveform, or when a
-window holds fewer than two periods of either VCO. The first-cut sampler held
+when ngspice fails, reports a failed analysis, writes no waveform, when a
+window holds fewer than three periods of either VCO, or when the sequencer RTL in
+Icarus, given the frequencies that the search measured, visits other codes or
+picks another code or half than the search. The first-cut sampler held
 the level about 0.5 V below cal_lo, so channel A ran near 30 MHz and the bench
 stopped on its first window. The resized sampler removed that.
 
@@ -113,36 +115,50 @@ held level is within 0.4 mV of a 40 ns track at every level.
 Results
 -------
 
-From `signoff sim signoff/bosc.toml offset --corner CORNER --samples 20 -j 4` at
+From `signoff sim signoff/bosc.toml offset --corner CORNER --samples 20` at
 each corner, with the drawn core simulated from its extracted layout, the search
 in the middle of the rail, the 4u/0.8u follower and the other blocks on the
-schematic, 20 fixed-seed samples. The tt run is the row offset_trimmed; the
-slow_cold and fast_hot runs were made once outside CI.
+schematic, 20 fixed-seed samples. The tt run is the row offset_trimmed, from the
+clean-clone CI run at commit 5eac7fa with a 22 ns window of at least two periods.
+The slow_cold and fast_hot runs were made once outside CI with the 30 ns window of
+at least three periods (build/lead/guard_CORNER, one core each).
 
 =========================== =================== =================== ===================
 Figure over 20 samples      tt                  slow_cold           fast_hot
 =========================== =================== =================== ===================
-offset_mv, worst            5.03 (1 above 5,    4.25 (2 above 3.5)  4.27 (2 above 3.5)
-                            3 above 3.5)
-offset_low_mv               -2.91 to 2.69       -3.77 to 3.89       -3.10 to 2.28
-offset_mid_mv               -1.64 to 0.78       -1.54 to 0.49       -1.82 to 1.12
-offset_high_mv              -5.03 to 2.78       -4.25 to 3.03       -4.27 to 1.68
-offset_cal_mv, worst        1.35                0.93                1.53
-residual_mv, mean           -0.14               -0.01               0.02
+offset_mv, worst            5.03 (1 above 5,    5.82 (1 above 5,    4.46 (2 above 3.5)
+                            3 above 3.5)        3 above 3.5)
+offset_low_mv               -2.91 to 2.69       -2.91 to 3.24       -3.27 to 1.59
+offset_mid_mv               -1.64 to 0.78       -1.49 to 0.73       -1.97 to 0.85
+offset_high_mv              -5.03 to 2.78       -5.82 to 3.93       -4.46 to 2.16
+offset_cal_mv, worst        1.35                0.96                1.34
+residual_mv, mean           -0.14               0.02                -0.04
 trim_half low               2 of 20             7 of 20             4 of 20
-gain_mismatch_pct           -3.07 to 2.01       -3.60 to 3.13       -2.26 to 1.34
-gain_mismatch_pct, sigma    1.45                1.64                1.18
-untrimmed_signed_mv, sigma  9.63                11.35               8.60
-offset_untrimmed_mv, worst  20.6                21.3                23.8
+gain_mismatch_pct           -3.07 to 2.01       -3.48 to 2.91       -2.26 to 1.37
+gain_mismatch_pct, sigma    1.45                1.60                1.12
+untrimmed_signed_mv, sigma  9.63                11.31               8.45
+offset_untrimmed_mv, worst  20.6                21.1                23.5
 trim_code                   7 to 21             7 to 25             8 to 19
-half_step_mv                0.65 to 1.62        0.57 to 1.15        0.62 to 1.64
-kvco_mhz_per_v              702 to 739          519 to 550          728 to 760
-kvco_high_mhz_per_v         603 to 646          459 to 489          819 to 854
-f_a_mhz                     299 to 321          363 to 381          209 to 230
+half_step_mv                0.65 to 1.62        0.64 to 1.46        0.92 to 1.59
+kvco_mhz_per_v              702 to 739          522 to 558          741 to 783
+kvco_high_mhz_per_v         603 to 646          456 to 489          803 to 856
+f_a_mhz                     299 to 321          363 to 381          208 to 229
 =========================== =================== =================== ===================
 
-The row is met at slow_cold and fast_hot and missed at tt by one sample, 5.03 mV
-at 1.32 V with a gain mismatch of -3.07 %. The worst offsets lie at the ends of
+The row is missed at tt and slow_cold by one sample each, 5.03 mV and 5.82 mV at
+1.32 V with gain mismatches of -3.07 % and -3.48 %, and met at fast_hot.
+
+With the 22 ns window of two periods the slow_cold and fast_hot runs gave 4.25 and
+4.27 mV worst. Three of the 20 slow_cold codes differ by one between the two
+windows. In sample 2 the search's fifth conversion at code 21 read 1483 against
+1483 counts with the short window and 1482 against 1483 with the long one, so the
+tie that kept 21 with half low became a lead of B that cleared the bit, and the
+code became 20 with half high. Both windows open at the same time after the
+sample, and the longer one reads channel A 0.04 % lower (370.48 against
+370.63 MHz), so the VCOs still drift by that much after the sample. A count at
+4 us is 0.47 mV there. The offset over the rail then moved
+from -4.25 to -5.82 mV at 1.32 V, where the sample's gain mismatch adds about
+4.3 mV to the residual at the search's level. The worst offsets lie at the ends of
 the rail and grow with the gain mismatch, as expected once the residual at the
 search's level is small. The gain mismatch misses 0.6 % sigma at every corner, and
 the untrimmed sigma misses its 9.5 mV target at tt and slow_cold.
