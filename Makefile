@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff system pending clean layout layout-picture core-parasitics
+.PHONY: all test unit signoff system pending clean layout layout-picture core-parasitics plots
 
 all: rtl-build layout
 
@@ -29,3 +29,9 @@ clean:
 include $(wildcard sizing/*.mk)
 include layout/layout.mk
 -include flow/flow.mk
+
+# datasheet plots from the run folders of the last `signoff run signoff/bosc.toml`
+RUNS ?= build/signoff/bosc/spec
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py $(RUNS)

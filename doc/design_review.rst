@@ -61,12 +61,12 @@ The plan was reviewed twice before design work, each time from the requirements 
      - 8 mismatch samples at tt trimmed at cal_lo to about 1 mV reach 6.7 mV at 1.30 V. The channel slopes differ by about 2 % sigma, and the offset bench measured at cal_lo alone.
      - high
      - offset_mv is the worst over 1.08, 1.20 and 1.32 V at the picked code, each level with its own local slope. The devices that set the channel gain were resized from a one-device-at-a-time Pelgrom sweep (make vco-mismatch), which left the gain mismatch near 1.3 % sigma (doc/notes/vco_mismatch.rst). The search therefore balances the channels in the middle of the rail, with cal_lo and cal_hi selected together, so that the gain error acts over 0.12 V on either side (doc/notes/mid_balance.rst).
-     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at tt in sign-off and at slow_cold and fast_hot once outside CI: worst 5.03, 4.25 and 4.27 mV, so the row is missed at tt by one sample; gain mismatch 1.45, 1.64 and 1.18 % sigma (doc/notes/offset_bench.rst, signoff/pending)
+     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at tt in sign-off and at slow_cold and fast_hot once outside CI: worst 5.03 mV at tt (22 ns window), 5.82 and 4.46 mV at slow_cold and fast_hot (30 ns window), so the row is missed by one sample at tt and at slow_cold; gain mismatch 1.45, 1.60 and 1.12 % sigma (doc/notes/offset_bench.rst, signoff/pending)
    * - FC2
      - Untrimmed offset sigma 12.5 mV at tt and 14.1 mV at slow_cold against a trim range of +-39 mV.
      - medium
      - The fixed-current units and the other devices that dominate were enlarged for a sigma of 9.5 mV at most.
-     - offset bench (offset_untrimmed_mv per sample): sigma 9.63, 11.35 and 8.60 mV at tt, slow_cold and fast_hot over 20 samples, so the target is missed at tt and slow_cold, with codes 7 to 25 reached (doc/notes/offset_bench.rst, signoff/pending)
+     - offset bench (offset_untrimmed_mv per sample): sigma 9.63, 11.31 and 8.45 mV at tt, slow_cold and fast_hot over 20 samples, so the target is missed at tt and slow_cold, with codes 7 to 25 reached (doc/notes/offset_bench.rst, signoff/pending)
    * - FC3
      - The system bench has identical channels, so its search never meets a real offset in CI.
      - medium
@@ -81,7 +81,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - The sampler scales the input by 0.87 to 0.93 and delays the sampling instant by 165 to 228 ps, and the rail feeds through during hold.
      - medium
      - The sampler bench prints sampler_gain and aperture_ps per channel at every corner, beside the droop bench's feedthrough_pct. The model takes all three.
-     - sampler bench in sign-off; the model that takes the terms is not built yet (signoff/pending)
+     - The model bench fits the still gain, pedestal with its curvature, aperture and feedthrough from its own sampler run at every corner (gain 1.011, 1.027 and 0.995 with the rail still after sampling; aperture 259, 224 and 312 ps; feedthrough 9.70, 9.36 and 10.29 % at tt, slow_cold and fast_hot, extracted core), and the model's feedthrough takes the rail's mean over the count window (doc/notes/model.rst). The sampler bench is kept as a block bench, outside the rows (signoff/pending).
    * - FC6
      - The co-simulation wrapper's four output vectors were listed as a fault.
      - none
@@ -90,26 +90,26 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - FC7
      - Kvco falls by about a quarter across the rail, so a two-point line leaves a bow of about 4 mV between the calibration levels.
      - medium
-     - The model's curvature term and its use in the estimator.
-     - open: the model bench and the datasheet's transfer plot that will cover it are not built yet (signoff/pending)
+     - The model's VCO polynomial in the held level, fitted per corner and channel. A quadratic left 1.3 counts at tt, so the fit carries terms up to the fourth power, and the pedestal a square term (doc/notes/model_fit_order.rst). The estimator converts counts with each channel's two-point line and the model's curvature term.
+     - model bench (error_counts 0.544, 0.303 and 0.400 at tt, slow_cold and fast_hot, extracted core), the estimator's conversion tests, the datasheet's transfer plot
    * - FC8
      - A patch to cells/bosc_sampler.spice reaches no bench once bosc_core has its layout key.
      - high
-     - The circuit fault moved to the mux (its rail NMOS written 4.8u instead of 48u), caught by tracking_bw. The sampler-well slip is now the layout fault, a patch to layout/core.py caught by LVS.
+     - The circuit fault moved to the mux (its rail NMOS written 4.8u instead of 48u), caught by tracking_bw. The fault that moves a figure of the model is the trim DAC's reference diode written 24u wide instead of 48u, which doubles the fitted trim step (4.74, 4.23 and 5.29 mV) and is caught by the project's row model_trim_step. The sampler-well slip is now the layout fault, a patch to layout/core.py caught by LVS.
      - the faults of signoff/bosc.toml and signoff/bosc_core.toml
    * - FC9
      - Thirteen levels of real 1 us counts make the model bench the longest job and count quantisation twice.
      - medium
-     - Transistor frequencies over 25 ns after settling, compared unquantised as f x 1 us.
-     - open: the model bench that will cover it is not built yet (signoff/pending)
+     - Transistor frequencies over 25 ns after settling, all 13 levels in one 904 ns transient, compared unquantised as f x 1 us. A real 1 us count was checked once outside CI to equal floor(f x 1 us) or one more (make model-count-check: six counts at tt, no miss).
+     - model bench at every corner, 379 to 405 s of ngspice CPU time a corner (ngspice_cpu_s); doc/notes/model.rst
    * - FC10
      - A swapped sample order cannot fail the stationary known answers of the estimator.
      - medium
-     - A cyclostationary known answer with a skew wider than one sample-time bin.
-     - open: the estimator and its tests are not built yet (signoff/pending)
+     - Two cyclostationary known answers (noise in one half of the noise cycle, and a sawtooth on the rail) with a skew wider than one sample-time bin, checked bin by bin. The planted swap of time order fails both and only those; the planted halved variance fails six tests.
+     - tests/test_estimator.py, and tests/test_estimator_faults.py, which applies each planted patch to a copy and requires the known answers to fail
    * - FC11
      - The flow's clocks miss the counter's divided clock and the clock crossing.
      - medium
-     - A kit inverter after count[0] carries the divided clock, and clk, vco_a and vco_b are asynchronous groups.
-     - open: the flow script and its bench are not built yet (signoff/pending)
+     - A kit inverter (carry_inverter) after count[0] carries the divided clock of each counter, and clk, vco_a with its divided clock and vco_b with its divided clock are asynchronous groups. The VCO clocks are timed at 600 MHz. Each corner is timed in its own session, because the flow's two-corner session gives the divided clocks the slow corner's latency at the fast corner too (doc/notes/flow.rst).
+     - flow bench: setup slack 0.279 ns, hold slack 0.116 ns, no route violation, reset test on the routed netlist with no unknown output
 

@@ -1,0 +1,353 @@
+BOSC supply-noise sensor front end
+==================================
+
+BOSC senses a processor's core rail on IHP SG13G2 with two matched channels. Each channel selects the rail or a calibration level in a transmission-gate mux, samples it on a PMOS track-and-hold with a 100 fF cap_cmim hold capacitor, buffers the held level with a PMOS source follower and converts it to a frequency in a five-stage current-starved ring VCO. A counter in the logic counts the down-shifted VCO over a window of clock cycles, so the count is the conversion result, at 5 mV or finer per count in a 1 us window. After reset the sequencer trims channel B's VCO bias until both channels count alike, then records both channels at two calibration levels. The two channels sample at instants that the system sets, and their count pairs feed the autocovariance and PSD estimator in estimator/, which gives the rail's noise spectrum indexed by the sample time within the noise cycle.
+
+Both samplers with their hold capacitors and both VCOs form bosc_core, which is drawn with the devices that set the channels' offset and gain interleaved in common centroid (86 um by 102 um). Every analog device is a thick-oxide sg13_hv device on VDDQ. The logic is synthesised from SystemVerilog onto sg13g2_stdcell.
+
+Block diagram
+-------------
+
+::
+
+   rail, cal_lo, cal_hi
+      |
+      +--> mux A --> sampler A* --hold_a--> follower A --vctl_a--> VCO A* --osc_a--> downshift A --vco_a--> counter A --+
+      |      ^          ^ samp_a                                                                                        |
+      |     sel                                                                                                   sequencer
+      +--> mux B --> sampler B* --hold_b--> follower B --vctl_b--> VCO B* --osc_b--> downshift B --vco_b--> counter B --+
+             ^          ^ samp_b                                      ^ itrim_b                                          |
+      levelup x4 <-- sel_rail, sel_lo, sel_hi, rst_n               trim DAC <-- trim[4:0], trim_half <-----------------+
+      bias --> vbp (followers, VCOs, DAC), vbn (DAC)               * drawn together as bosc_core
+
+Pins
+----
+
+The analog top is bosc_afe (cells/bosc_afe.spice) and the logic top is bosc_ctrl (rtl/bosc_ctrl.sv). The logic drives the analog top's selects, trim inputs and reset, and counts its vco_a and vco_b outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 10 48
+
+   * - Pin
+     - Level
+     - Direction
+     - Function
+   * - rail
+     - 1.08 to 1.32 V
+     - input
+     - sensed core rail
+   * - cal_lo, cal_hi
+     - 1.12 V, 1.28 V
+     - input
+     - calibration levels from the system
+   * - samp_a, samp_b
+     - 0 or VDDQ
+     - input
+     - sample clocks; high tracks, the falling edge is the sampling instant
+   * - vddq
+     - 3.3 V
+     - supply
+     - quiet analog supply
+   * - vdd, vss
+     - 1.2 V, 0 V
+     - supply
+     - digital rail (logic, level-shifter inputs, down-shifters) and common ground
+   * - clk
+     - vdd
+     - input
+     - 100 MHz logic clock
+   * - rst_n
+     - vdd
+     - input
+     - active-low reset; the rings are held stopped while it is low
+   * - test_fast
+     - vdd
+     - input
+     - start-up windows of 200 ns instead of 4 us
+   * - start
+     - vdd
+     - input
+     - one clk-cycle pulse after the system's sampling edges starts one conversion
+   * - count_a, count_b [11:0]
+     - vdd
+     - output
+     - results of the last conversion
+   * - done
+     - vdd
+     - output
+     - one-cycle pulse when count_a and count_b are valid
+   * - cal_done
+     - vdd
+     - output
+     - calibration finished
+   * - trim [4:0], trim_half
+     - vdd
+     - output
+     - chosen trim code and half step
+   * - lo_a, lo_b, hi_a, hi_b [11:0]
+     - vdd
+     - output
+     - two-point records at cal_lo and cal_hi over the start-up window
+
+Operating conditions
+--------------------
+
+============================ =================== ========================================
+Quantity                     Range               Note
+============================ =================== ========================================
+rail                         1.08 to 1.32 V      driven through 5 ohm with real edges
+VDDQ                         3.135 to 3.465 V    sg13_hv devices only
+vdd                          1.08 to 1.32 V
+temperature                  -20 to 105 C
+cal_lo, cal_hi               1.12 V, 1.28 V      from the system, through about 50 ohm
+clk                          100 MHz
+============================ =================== ========================================
+
+Sign-off runs three corners: tt (1.20 V, VDDQ 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.135 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 3.465 V, 105 C, passives bcs).
+
+Operation
+---------
+
+Conversion
+~~~~~~~~~~
+
+The system lets both channels track and then drops samp_a and samp_b at the instants it wants to compare, with B's edge the skew after A's. One clk cycle later it pulses start. The sequencer releases the counters' clear, enables both counters for the window (100 clk cycles, 1 us, once calibrated), waits four cycles for the counters to stop and then loads count_a and count_b and pulses done. Enable and clear reach each counter through a two-flop synchroniser clocked by its own VCO, and the counts are read only after the counters have stopped. A conversion takes the window plus six clk cycles.
+
+The count of a channel is the number of VCO edges in the window, floor(f T + phase), where the ring's phase at the window's start is uniform, so the quantisation is dithered.
+
+Calibration
+~~~~~~~~~~~
+
+After reset the mux of both channels selects cal_lo and cal_hi together, so each settles near 1.20 V, in the middle of the rail. The trim code is 10000 and trim_half is low. Conversions 1 to 5 each set the next bit of the code and clear it when count_b exceeds count_a (more code gives more current and a faster B). At 4 us a trim step is several counts, so equal counts keep the bit and leave trim_half low. Otherwise trim_half rises after conversion 5, so that B ends within half a step of the balance. Conversion 6 records lo_a and lo_b at cal_lo, and conversion 7 records hi_a and hi_b at cal_hi. cal_done then rises and the mux selects the rail. Mux and code changes happen only at done, so each track phase settles on the new level.
+
+The search draws about 0.9 mA from cal_lo and cal_hi while both are selected, during the search only.
+
+Test mode
+~~~~~~~~~
+
+With test_fast high the start-up windows are 20 clk cycles (200 ns). A trim step is then about an eighth of a count, so equal counts alternate between keeping and clearing the bit, clearing first. The whole-circuit bench calibrates in this mode.
+
+Logic
+-----
+
+bosc_ctrl holds the two 12-bit counters and the sequencer. The first counter stage toggles at the VCO rate, and the upper eleven stages count on the falling edge of the first, through a kit inverter that carries the divided clock in the routed block.
+
+The routed block (`make -s flow-bench`, the kit's stock OpenROAD flow) holds 614 cells with 11 746 um2 of cell area on a 144 um by 140 um core. The VCO clocks are timed at 600 MHz, which is the fastest extracted VCO frequency seen (505 MHz, at the ss_passives_bcs crossing) with about 20 % margin. clk, each VCO clock and its divided clock are asynchronous groups.
+
+Model
+-----
+
+The model in model/ gives both channels' counts for a rail waveform. Its terms are fitted at each corner by the model bench from block runs of the analog top with bosc_core simulated from its extracted layout. Every polynomial is taken about v0 = 1.20 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Term
+     - Equation
+   * - sampler
+     - held = v + p0 + (g - 1)(v - v0) + c (v - v0)^2, with v = rail(t_s + aperture) and t_s the 50 % falling crossing of samp
+   * - feedthrough
+     - the held level moves by ft x (mean of the rail over the count window - rail(t_s + aperture))
+   * - VCO
+     - f = f0 + K1 (u - v0) + K2 (u - v0)^2 + K3 (u - v0)^3 + K4 (u - v0)^4, with u the held level (follower included)
+   * - trim
+     - channel B adds step x (code - 16) + half_step x trim_half
+   * - counter
+     - count = floor(f T + phase) - floor(phase), phase uniform in [0, 1) from a fixed seed
+   * - kT/C
+     - a Gaussian of sigma ktc added to each held level, an estimate from .noise
+   * - mismatch
+     - B's input is moved by offset_v and B's rise f - f0 is scaled by 1 + gain_error
+   * - calibration
+     - the sequencer RTL in Icarus, with each ring's frequency given by the terms above for the mux select, code and half that it sets
+
+Kvco falls by about a quarter across the rail, and not at a constant rate, so a quadratic alone leaves more than a count at 1 us (doc/notes/model_fit_order.rst). The kT/C term is an estimate: ngspice has no periodic noise analysis and its devices make no noise in a transient, so ktc is the sampler's output noise in track integrated by .noise.
+
+Parameters from `signoff sim signoff/bosc.toml model -j 3` (extracted core, other blocks schematic). Where the channels differ by more than the fit's spread, both are given as A / B.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+   * - sampler gain g
+     - 1.011
+     - 1.027
+     - 0.995
+   * - pedestal p0 (mV)
+     - -41.1
+     - -27.5
+     - -63.7
+   * - pedestal curvature c (1/V)
+     - -0.084
+     - -0.112
+     - -0.051
+   * - aperture (ps)
+     - 259
+     - 224
+     - 312
+   * - feedthrough ft (%)
+     - 9.70
+     - 9.36
+     - 10.29
+   * - f0 (MHz), A / B
+     - 337.3 / 337.7
+     - 385.7 / 384.9
+     - 267.6 / 270.4
+   * - K1 (MHz/V), A / B
+     - 724.5 / 721.9
+     - 535.6 / 538.4
+     - 849.2 / 848.3
+   * - K2 (MHz/V^2), A / B
+     - -666 / -677
+     - -524 / -519
+     - 70 / 32
+   * - K3 (MHz/V^3), A / B
+     - -827 / -596
+     - 584 / 422
+     - -3902 / -3752
+   * - K4 (MHz/V^4), A / B
+     - 6600 / 7929
+     - 1712 / 874
+     - -5350 / -4126
+   * - trim step (MHz; mV at hold)
+     - 1.971; 2.52
+     - 1.300; 2.24
+     - 2.226; 2.82
+   * - half step (MHz)
+     - 0.914
+     - 0.655
+     - 1.129
+   * - ktc, estimate (uV rms)
+     - 192
+     - 170
+     - 225
+   * - untrimmed offset sigma (mV)
+     - 9.63
+     - 11.31
+     - 8.45
+   * - gain mismatch sigma (%)
+     - 1.45
+     - 1.60
+     - 1.12
+
+The two mismatch sigmas come from the offset bench over 20 fixed-seed samples on the extracted core (doc/notes/offset_bench.rst). K3 and K4 are fixed loosely by eight fitted levels and only their sum over the rail is checked.
+
+Estimator
+---------
+
+The estimator in estimator/ reads count files, one for each skew between the channels, each with a header that holds the window, the noise cycle's period, the skew, the calibration levels, both channels' two-point records and curvature terms, then one line a sample: A's sample time within the noise cycle and the two counts. Counts become volts through the quadratic that passes through both records with the model's curvature. The estimator forms the cross-covariance of A's and B's volts about each channel's mean in bins of A's sample time, which is C(t, tau) at tau equal to the skew, its time average C(tau) over the bins, and the line spectrum of the noise cycle from C(tau) over a set of skews. Each channel's own noise (kT/C, quantisation) is uncorrelated with the other's and drops out of the cross-covariance. A garbled count file stops the estimator with a message that names the file and the line. The format and the known-answer tests are given in doc/notes/estimator.rst.
+
+Electrical characteristics
+--------------------------
+
+Figures from the clean-clone CI run of `signoff run signoff/bosc.toml` at commit 5eac7fa, with bosc_core simulated from its extracted layout (capacitance only) and the other blocks as schematics. The model and psd figures come from the model, with its terms fitted from block runs of the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 14 14 14
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - resolution at 1 us (mV per count)
+     - at most 5
+     - 1.57
+     - 2.07
+     - 1.53
+   * - VCO frequency at 1.20 V (MHz)
+     - 200 to 450
+     - 316
+     - 376
+     - 227
+   * - tracking bandwidth (GHz)
+     - at least 1
+     - 1.547
+     - 1.287
+     - 1.708
+   * - hold droop over 1 us (mV)
+     - at most 1 at fast_hot
+     -
+     -
+     - 0.462
+   * - offset after trim over the rail, worst of 20 samples (mV)
+     - at most 5
+     - 5.03 (missed)
+     - 5.82 (missed, one-off)
+     - 4.46 (one-off)
+   * - conversions to calibrate, 200 ns windows
+     - at most 7
+     - 7
+     - 7
+     - 7
+   * - counts left by calibration, 200 ns windows
+     - at most 1
+     - 1
+     - 1
+     - 1
+   * - counts for a 100 mV step between the sampling instants, 1 us
+     - at least 20
+     - 70
+     - 53.5
+     - 73
+   * - VDDQ current while converting (mA)
+     - at most 0.9 at tt
+     - 0.552
+     - 0.537
+     - 0.529
+   * - start-up from reset release to the first ring edge (ns)
+     - reported
+     - 8.60
+     - 10.73
+     - 3.86
+   * - model against transistors, 13 levels (counts at 1 us)
+     - at most 1
+     - 0.544
+     - 0.303
+     - 0.400
+   * - trim step at hold, model (mV)
+     - 2.0 to 3.0
+     - 2.52
+     - 2.24
+     - 2.82
+   * - square-wave harmonics 3 to 9, model (dB)
+     - at most 1 at tt (stretch)
+     - 0.78
+     -
+     -
+
+The offset figures at slow_cold and fast_hot come from `signoff sim signoff/bosc.toml offset --corner CORNER --samples 20` outside CI, with the offset bench's 30 ns window. The model figures come from `signoff sim signoff/bosc.toml model -j 3`, the psd figure from `signoff sim signoff/bosc.toml psd --corner tt`.
+
+The logic flow (`make -s flow-bench`) gives a worst setup slack of 0.279 ns (slow corner), a worst hold slack of 0.116 ns (fast corner), both with a 5 % derate, no detailed-route violation, and a reset test on the routed netlist with no unknown output.
+
+Plots
+-----
+
+.. image:: vco_transfer.png
+
+VCO frequency against the input at the mux at the three corners: the transistor chain with the core extracted (dots) and the model (lines), with the difference in counts at 1 us below.
+
+.. image:: tracking.png
+
+Tracking response from the 5 ohm source to hold_a, at 1.08 and 1.32 V at each corner, extracted core.
+
+.. image:: offset_trim.png
+
+Offset of the 20 fixed-seed samples at tt before trim (at 1.20 V) and after the 4 us trim at 1.08, 1.20 and 1.32 V, extracted core.
+
+.. image:: psd_square.png
+
+Spectrum recovered by the estimator from the model's counts for a 32 MHz square wave of 20 mV on the rail, against the square wave's lines, tt.
+
+.. image:: core_layout.png
+
+The drawn core, 86 um by 102 um, channel A on the left.
+
+The plots are drawn by doc/plots.py (`make plots`) from the run folders of `signoff run signoff/bosc.toml` and the core picture by layout/picture.py (`make layout-picture`).
