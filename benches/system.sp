@@ -121,7 +121,9 @@ save rst_n vco_a vco_b l_done l_cal_done i(vvddq) ca11 ca10 ca9 ca8 ca7 ca6 ca5 
 + loa11 loa10 loa9 loa8 loa7 loa6 loa5 loa4 loa3 loa2 loa1 loa0 lob11 lob10 lob9 lob8 lob7 lob6 lob5 lob4 lob3 lob2 lob1 lob0
 + hia11 hia10 hia9 hia8 hia7 hia6 hia5 hia4 hia3 hia2 hia1 hia0 hib11 hib10 hib9 hib8 hib7 hib6 hib5 hib4 hib3 hib2 hib1 hib0
 + t0 t1 t2 t3 t4
-tran 50p 4520n
+* A 50 ps step cap left a channel that samples alone up to 4 mV off, differently
+* in every frame, and with samp_b 4 ns late the two errors differ.
+tran 20p 4520n
 let half_vdd = vd / 2
 
 * conversions until cal_done

@@ -122,7 +122,8 @@ def offset(runs):
             axis.plot(number, found[name], "o", color=colour, markersize=4, label=label if number == 1 else None)
     for limit in (5, -5):
         axis.axhline(limit, color="grey", linewidth=0.6)
-    axis.set_xlabel("mismatch sample")
+    axis.set_xticks(range(1, len(samples) + 1))
+    axis.set_xlabel("mismatch sample (seed)")
     axis.set_ylabel("offset, input-referred (mV)")
     axis.set_title("Channel offset before and after the 4 us trim, tt, extracted core", fontsize=9)
     axis.legend(fontsize=7)

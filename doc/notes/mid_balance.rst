@@ -72,3 +72,6 @@ the two gates to the calibration sources give without a divider.
 With the two gates, the 4 ns skew run gives -0.2 mV between the held levels and
 1.3 mV between the channels' frequencies, against 0.4 mV without skew (tt, no
 mismatch). Through cal_lo alone the same runs gave -0.2 mV, and 1.1 and 0.3 mV.
+The frequencies there were read in a 22 ns window early in the run, while B's
+control voltage was still settling from its later edge. A 200 ns count does not
+see that difference (Residual at fast_hot with mismatch).

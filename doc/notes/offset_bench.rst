@@ -118,39 +118,41 @@ Results
 From `signoff sim signoff/bosc.toml offset --corner CORNER --samples 20` at
 each corner, with the drawn core simulated from its extracted layout, the search
 in the middle of the rail, the 4u/0.8u follower and the other blocks on the
-schematic, 20 fixed-seed samples. The tt run is the row offset_trimmed, from the
-clean-clone CI run at commit 5eac7fa with a 22 ns window of at least two periods.
-The slow_cold and fast_hot runs were made once outside CI with the 30 ns window of
-at least three periods (build/lead/guard_CORNER, one core each).
+schematic, 20 fixed-seed samples and the 30 ns window of at least three periods.
+The tt run is the row offset_trimmed, from the clean-clone CI run at commit
+40cb196. The slow_cold and fast_hot runs were made once outside CI
+(build/lead/guard_CORNER, one core each).
 
 =========================== =================== =================== ===================
 Figure over 20 samples      tt                  slow_cold           fast_hot
 =========================== =================== =================== ===================
-offset_mv, worst            5.03 (1 above 5,    5.82 (1 above 5,    4.46 (2 above 3.5)
-                            3 above 3.5)        3 above 3.5)
-offset_low_mv               -2.91 to 2.69       -2.91 to 3.24       -3.27 to 1.59
-offset_mid_mv               -1.64 to 0.78       -1.49 to 0.73       -1.97 to 0.85
-offset_high_mv              -5.03 to 2.78       -5.82 to 3.93       -4.46 to 2.16
-offset_cal_mv, worst        1.35                0.96                1.34
-residual_mv, mean           -0.14               0.02                -0.04
+offset_mv, worst            3.83 (3 above 3.5)  5.82 (1 above 5,    4.46 (2 above 3.5)
+                                                3 above 3.5)
+offset_low_mv               -2.90 to 3.78       -2.91 to 3.24       -3.27 to 1.59
+offset_mid_mv               -1.78 to 0.46       -1.49 to 0.73       -1.97 to 0.85
+offset_high_mv              -3.83 to 2.56       -5.82 to 3.93       -4.46 to 2.16
+offset_cal_mv, worst        1.21                0.96                1.34
+residual_mv, mean           -0.12               0.02                -0.04
 trim_half low               2 of 20             7 of 20             4 of 20
-gain_mismatch_pct           -3.07 to 2.01       -3.48 to 2.91       -2.26 to 1.37
-gain_mismatch_pct, sigma    1.45                1.60                1.12
-untrimmed_signed_mv, sigma  9.63                11.31               8.45
+gain_mismatch_pct           -3.11 to 2.07       -3.48 to 2.91       -2.26 to 1.37
+gain_mismatch_pct, sigma    1.46                1.60                1.12
+untrimmed_signed_mv, sigma  9.61                11.31               8.45
 offset_untrimmed_mv, worst  20.6                21.1                23.5
 trim_code                   7 to 21             7 to 25             8 to 19
-half_step_mv                0.65 to 1.62        0.64 to 1.46        0.92 to 1.59
-kvco_mhz_per_v              702 to 739          522 to 558          741 to 783
-kvco_high_mhz_per_v         603 to 646          456 to 489          803 to 856
+half_step_mv                0.81 to 1.54        0.64 to 1.46        0.92 to 1.59
+kvco_mhz_per_v              714 to 747          522 to 558          741 to 783
+kvco_high_mhz_per_v         594 to 650          456 to 489          803 to 856
 f_a_mhz                     299 to 321          363 to 381          208 to 229
 =========================== =================== =================== ===================
 
-The row is missed at tt and slow_cold by one sample each, 5.03 mV and 5.82 mV at
-1.32 V with gain mismatches of -3.07 % and -3.48 %, and met at fast_hot.
+The row is met at tt and fast_hot and missed at slow_cold by one sample, 5.82 mV at
+1.32 V with a gain mismatch of -3.48 %.
 
-With the 22 ns window of two periods the slow_cold and fast_hot runs gave 4.25 and
-4.27 mV worst. Three of the 20 slow_cold codes differ by one between the two
-windows. In sample 2 the search's fifth conversion at code 21 read 1483 against
+With the 22 ns window of two periods the runs gave 5.03, 4.25 and 4.27 mV worst at
+tt, slow_cold and fast_hot (tt from the clean-clone CI run at commit 5eac7fa). At
+tt, sample 2, which gave the 5.03 mV, now ends at code 18 with half high instead of
+half low and gives 3.78 mV. Three of the 20 slow_cold codes differ by one between
+the two windows. In slow_cold sample 2 the search's fifth conversion at code 21 read 1483 against
 1483 counts with the short window and 1482 against 1483 with the long one, so the
 tie that kept 21 with half low became a lead of B that cleared the bit, and the
 code became 20 with half high. Both windows open at the same time after the

@@ -26,6 +26,9 @@ Failures met while bringing it up
      - Frames of 320 ns with the track phase after done.
    * - The whole run took about 32 minutes at tt.
      - reltol 1e-4 on two free-running rings.
-     - reltol 1e-3 in this bench. The first conversion gave the same counts (51 and 48) with both settings at tt.
+     - reltol 1e-3 in this bench. The first conversion gave the same counts (51 and 48) with both settings at tt. That check did not cover the step cap, which was 50 ps.
+   * - With mismatch at fast_hot, 2 of 3 samples left 2 counts after calibration.
+     - With a 50 ps step cap a channel that samples alone held a level up to 4 mV off, differently in every frame, and with samp_b 4 ns late the errors of A and B differ.
+     - The step is capped at 20 ps, which leaves 1 count in every sample (Residual at fast_hot with mismatch).
 
 Run at tt by hand from the committed cells (schematic), 16 minutes on one core: cal_conversions 7, cal_residual_counts 1, step_up_counts 47, step_down_counts -50, step_counts 48.5, iddq_ma 0.511.

@@ -58,7 +58,10 @@ one or two steps from the offset bench's is within the calibration's resolution.
 At fast_hot, though, every code lies two below the offset bench's, and two of the
 three samples leave 2 counts, against the 1 count of the cal_residual row. The
 whole-circuit bench samples channel B 4 ns after channel A, while the offset bench
-samples both on one edge. A hand run of the offset bench's deck at tt with the
-same 4 ns skew put B 0.9 mV faster than without it, through cal_lo as well as with
-both levels selected, so the skew itself moves the balance. The cause at fast_hot
-has not been run down (signoff/pending).
+samples both on one edge. The cause was the bench's 50 ps step cap, with which a
+channel that samples alone holds a level up to 4 mV off, differently in every
+frame (Residual at fast_hot with mismatch). A hand run of the offset bench's deck
+at tt with the same 4 ns skew had put B 0.9 mV faster than without it, but that
+reading came from a 22 ns window early in the run, and over a 200 ns count the
+skew moves the balance by only 0.04 MHz. The system bench now caps its step at
+20 ps.

@@ -13,7 +13,7 @@ rail, cal_lo, cal_hi
 
 ## Status
 
-Every block of both channels is on transistors, with the logic that it needs. bosc_core (both samplers with their hold capacitors and both VCOs) is drawn by layout/core.py, passes DRC and LVS in signoff/bosc_core.toml, and every bench of signoff/bosc.toml simulates it from its extracted layout (capacitance only). The other blocks stay schematics. The start-up search balances the channels in the middle of the rail, with cal_lo and cal_hi selected together (doc/notes/mid_balance.rst). The model, the estimator, the logic's OpenROAD flow and the datasheet are not built. The offset over the rail misses its row at tt in one of 20 samples, because the channels' gains still differ by about 1.5 % sigma. Everything that is not built or not met is listed in signoff/pending, which CI prints.
+Every block of both channels is on transistors, with the logic that it needs. bosc_core (both samplers with their hold capacitors and both VCOs) is drawn by layout/core.py, passes DRC and LVS in signoff/bosc_core.toml, and every bench of signoff/bosc.toml simulates it from its extracted layout (capacitance only). The other blocks stay schematics. The start-up search balances the channels in the middle of the rail, with cal_lo and cal_hi selected together (doc/notes/mid_balance.rst). The model (model/) is fitted at every corner from block runs and agrees with the transistor chain within a count. The estimator (estimator/) turns count files into the rail's autocovariance and spectrum. The logic goes through the kit's stock OpenROAD flow (flow/). doc/datasheet.rst is the reference manual. The offset over the rail misses its row in one of 20 samples at tt and at slow_cold, because the channels' gains still differ by about 1.5 % sigma. Everything that is not met is listed in signoff/pending, which CI prints.
 
 The drawn core measures 86 um by 102 um (doc/notes/core_layout.rst).
 
@@ -55,6 +55,9 @@ signoff is a tool that the project needs (it is installed on the build machine, 
 | `make system-mismatch` | runs the whole-circuit bench on 3 mismatch samples at each corner |
 | `make vco-mismatch` | perturbs each VCO and follower device by its Pelgrom sigma (doc/notes/vco_mismatch.rst) |
 | `make midlevel-sizing` | gives the level, current and path resistance with cal_lo and cal_hi selected together |
+| `make flow` | runs the kit's stock OpenROAD flow on bosc_ctrl into build/flow (`make -s flow-bench` also reads the slacks and runs the reset test on the routed netlist) |
+| `make model-count-check` | checks once at tt that a real 1 us count equals floor(f x 1 us) or one more |
+| `make plots` | draws the datasheet's plots from the run folders of the last `signoff run signoff/bosc.toml` (RUNS=folder) |
 
 `bash .ci/run` installs the packages, builds the logic and runs `make test`.
 
