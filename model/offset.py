@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from model import calibration, sequencer, spice
+from model import calibration, sequencer, spice, waveform
 
 CAL_LO = 1.12
 CAL_HI = 1.28
@@ -191,24 +191,9 @@ def read_waveforms(path):
     return [list(column) for column in zip(*rows)]
 
 
-def rising_crossings(times, values, threshold):
-    """Times at which the waveform rises through the threshold, interpolated between points."""
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if before < threshold <= after:
-            share = (threshold - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
-
-
 def frequency(crossings, start, end):
-    """Mean frequency over the whole periods between start and end."""
-    inside = [time for time in crossings if start <= time <= end]
-    if len(inside) < MIN_PERIODS + 1:
-        raise spice.SimulationError(
-            f"{max(len(inside) - 1, 0)} periods between {start * 1e9:.1f} and {end * 1e9:.1f} ns, fewer than {MIN_PERIODS}")
-    return (len(inside) - 1) / (inside[-1] - inside[0])
+    """Mean frequency over the whole periods between start and end, at least MIN_PERIODS of them."""
+    return waveform.frequency(crossings, start, end, MIN_PERIODS)
 
 
 class Sample:
@@ -229,8 +214,8 @@ class Sample:
         stem = f"offset_c{code}_h{int(points[0][1])}" + ("_mid" if mid else "")
         self.run(deck(self.corner, stem, code, sources, windows[-1].end_ns + 0.5, mid), self.folder, stem, [])
         times, vco_a, vco_b = read_waveforms(self.folder / f"{stem}.data")
-        rising_a = rising_crossings(times, vco_a, self.threshold)
-        rising_b = rising_crossings(times, vco_b, self.threshold)
+        rising_a = waveform.rising_crossings(times, vco_a, self.threshold)
+        rising_b = waveform.rising_crossings(times, vco_b, self.threshold)
         for number, window in enumerate(windows):
             start, end = window.start_ns * 1e-9, window.end_ns * 1e-9
             pair = (frequency(rising_a, start, end), frequency(rising_b, start, end))

@@ -27,23 +27,11 @@ def pulse_train(frequency_hz, duty, periods, rise_s=20e-12, points_per_edge=4):
     return times, values
 
 
-def test_rising_crossings_fall_mid_edge():
-    times, values = pulse_train(250e6, 0.3, 4)
-    found = offset.rising_crossings(times, values, VDD / 2)
-    assert found == pytest.approx([number * 4e-9 + 10e-12 for number in range(4)], abs=1e-15)
-
-
-def test_frequency_counts_whole_periods_in_window():
-    times, values = pulse_train(250e6, 0.5, 20)
-    crossings = offset.rising_crossings(times, values, VDD / 2)
-    assert offset.frequency(crossings, 3e-9, 61e-9) == pytest.approx(250e6, rel=1e-9)
-
-
-def test_frequency_fails_with_too_few_periods():
-    times, values = pulse_train(250e6, 0.5, 20)
-    crossings = offset.rising_crossings(times, values, VDD / 2)
+def test_frequency_needs_three_whole_periods():
+    crossings = [number * 4e-9 for number in range(20)]
+    assert offset.frequency(crossings, 0, 3 * 4e-9) == pytest.approx(250e6, rel=1e-9)
     with pytest.raises(spice.SimulationError):
-        offset.frequency(crossings, 0, offset.MIN_PERIODS * 4e-9 - 1e-9)
+        offset.frequency(crossings, 0, 3 * 4e-9 - 1e-12)
 
 
 def test_waveform_file_is_read_by_column():

@@ -65,3 +65,22 @@ at tt with the same 4 ns skew had put B 0.9 mV faster than without it, but that
 reading came from a 22 ns window early in the run, and over a 200 ns count the
 skew moves the balance by only 0.04 MHz. The system bench now caps its step at
 20 ps.
+
+With the step capped at 20 ps, `make system-mismatch MISMATCH_CORNERS=tt,slow_cold
+MISMATCH_CORES=6` (extracted core, offset bench with its 30 ns window) gave:
+
+=========  ======  ===========  ============  ===========  ==========  ============
+Corner     Sample  Conversions  Left (count)  Step counts  Code, whole Code, offset
+                                                           circuit     bench
+=========  ======  ===========  ============  ===========  ==========  ============
+tt         1       7            1             71.5         14          15
+tt         2       7            1             70           18          18
+tt         3       7            1             72           14          14
+slow_cold  1       7            1             53.5         15          16
+slow_cold  2       7            1             52.5         19          20
+slow_cold  3       7            1             54           14          16
+=========  ======  ===========  ============  ===========  ==========  ============
+
+The fast_hot samples with the 20 ps step are given in Residual at fast_hot with
+mismatch: 7 conversions and 1 count left in every sample. Every sample at every
+corner now meets the whole circuit's rows.
