@@ -29,7 +29,11 @@ The offset row is the worst of 20 fixed-seed mismatch samples at tt.
 | resolution.f_mid_mhz | 250 to 330 MHz at tt, 200 to 450 MHz over the corners (design target) | 316 | 376 | 227 |
 | tracking.bw_ghz (bosc.toml) | >= 1 GHz | 1.547 | 1.287 | 1.708 |
 | droop.droop_mv | <= 1 mV at fast_hot | | | 0.462 |
-| offset.offset_mv | <= 5 mV, 20 samples | 5.03 (missed, 1 of 20) | 4.25 (one-off) | 4.27 (one-off) |
+| offset.offset_mv | <= 5 mV, 20 samples | 3.83 | 5.82 (one-off, missed, 1 of 20) | 4.46 (one-off) |
+| model.error_counts | <= 1 count | 0.544 | 0.303 | 0.400 |
+| model.trim_step_mv | 2.0 to 3.0 mV (own row) | 2.52 | 2.24 | 2.82 |
+| psd.harmonic_error_db | <= 1 dB at tt (stretch) | 0.78 | | |
+| flow setup / hold slack (ns), route violations | >= 0, >= 0, 0 | 0.279, 0.116, 0 | | |
 | system.cal_conversions | <= 7 | 7 | 7 | 7 |
 | system.cal_residual_counts | <= 1 count | 1 | 1 | 1 |
 | system.step_counts | >= 20 counts | 70 | 53.5 | 73 |
@@ -38,7 +42,7 @@ The offset row is the worst of 20 fixed-seed mismatch samples at tt.
 | pulling.lock_mv | <= 1.25 mV (own row) | 0 | 0 | 0 |
 | rtl.failures | 0 | 0 | | |
 
-Every figure comes from the clean-clone CI run of `signoff run signoff/bosc.toml` at commit a1251a0, with bosc_core simulated from its extracted layout (capacitance only) and the other blocks as schematics, except the offset figures at slow_cold and fast_hot, which come from `signoff sim signoff/bosc.toml offset --corner CORNER --samples 20` on the same cells outside CI (doc/notes/offset_bench.rst). The rtl figure comes from the RTL in Icarus. signoff/bosc_core.toml in the same run passed DRC, LVS and its tracking row on the extracted core. Three planted faults are caught: the mux's rail NMOS written 4.8u wide (tracking_bw), the switch's n-well tied to vddq in layout/core.py (LVS), and the sequencer's comparison inverted (logic_bench).
+Every figure comes from the clean-clone CI run of `signoff run signoff/bosc.toml` at commit 40cb196 (the system figures with the bench's earlier 50 ps step), with bosc_core simulated from its extracted layout (capacitance only) and the other blocks as schematics, except the offset figures at slow_cold and fast_hot, which come from `signoff sim signoff/bosc.toml offset --corner CORNER --samples 20` on the same cells outside CI (doc/notes/offset_bench.rst). The rtl figure comes from the RTL in Icarus. signoff/bosc_core.toml in the same run passed DRC, LVS and its tracking row on the extracted core. Four planted faults are caught: the mux's rail NMOS written 4.8u wide (tracking_bw), the trim DAC's diode written 24u wide (model_trim_step), the switch's n-well tied to vddq in layout/core.py (LVS), and the sequencer's comparison inverted (logic_bench).
 
 ## Use
 
