@@ -71,7 +71,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - The system bench has identical channels, so its search never meets a real offset in CI.
      - medium
      - make system-mismatch runs the whole-circuit bench on 3 fixed-seed mismatch samples at each corner from a configuration outside signoff/, with each sample's code beside the offset bench's code.
-     - the recorded make system-mismatch run: 7 conversions and at most 1 count at tt and slow_cold, 2 counts in 2 of 3 samples at fast_hot, where every code lies two below the offset bench's (doc/notes/system_mismatch.rst, signoff/pending)
+     - the recorded make system-mismatch run: with the bench's 50 ps step, 2 counts were left in 2 of 3 samples at fast_hot; the cause was that step (doc/notes/fast_hot_residual.rst), and with 20 ps every sample at every corner takes 7 conversions and leaves 1 count (doc/notes/system_mismatch.rst)
    * - FC4
      - The rings started only from an initial condition on an inner ring node, which an extracted netlist renames, and the system bench's operating point converged only through the transient fallback.
      - high

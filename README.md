@@ -30,10 +30,10 @@ The offset row is the worst of 20 fixed-seed mismatch samples at tt.
 | tracking.bw_ghz (bosc.toml) | >= 1 GHz | 1.547 | 1.287 | 1.708 |
 | droop.droop_mv | <= 1 mV at fast_hot | | | 0.462 |
 | offset.offset_mv | <= 5 mV, 20 samples | 3.83 | 5.82 (one-off, missed, 1 of 20) | 4.46 (one-off) |
-| model.error_counts | <= 1 count | 0.544 | 0.303 | 0.400 |
-| model.trim_step_mv | 2.0 to 3.0 mV (own row) | 2.52 | 2.24 | 2.82 |
-| psd.harmonic_error_db | <= 1 dB at tt (stretch) | 0.78 | | |
-| flow setup / hold slack (ns), route violations | >= 0, >= 0, 0 | 0.279, 0.116, 0 | | |
+| model.error_counts (model against extracted core) | <= 1 count | 0.544 | 0.303 | 0.400 |
+| model.trim_step_mv (model, fitted from extracted core) | 2.0 to 3.0 mV (own row) | 2.52 | 2.24 | 2.82 |
+| psd.harmonic_error_db (model) | <= 1 dB at tt (stretch) | 0.78 | | |
+| flow setup / hold slack (ns), route violations (routed logic) | >= 0, >= 0, 0 | 0.279, 0.116, 0 | | |
 | system.cal_conversions | <= 7 | 7 | 7 | 7 |
 | system.cal_residual_counts | <= 1 count | 1 | 1 | 1 |
 | system.step_counts | >= 20 counts | 70 | 53.5 | 73 |
