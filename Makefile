@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff system pending clean layout layout-picture core-parasitics plots
+.PHONY: all test unit signoff system pending clean layout layout-picture core-parasitics plots tables
 
 all: rtl-build layout
 
@@ -35,3 +35,9 @@ RUNS ?= build/signoff/bosc/spec
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py $(RUNS)
+
+# results tables of the README and the datasheet from the run folders of one `signoff run` of both configurations
+TABLE_RUNS ?= build/signoff
+TABLE_LABEL ?= `signoff run`
+tables:
+	$(PYTHON) doc/tables.py --runs $(TABLE_RUNS) --label '$(TABLE_LABEL)'
