@@ -53,6 +53,7 @@ def test_readme_table_names_run_netlist_and_status(project):
     rows = readme_rows(project)
     assert rows["offset"][3] == "extracted core, other blocks schematic"
     assert rows["model_agreement"][3] == "model against extracted core"
+    assert rows["trim_step"][3] == "model, fitted to extracted core"
     assert rows["tracking_bw (bosc_core)"][3] == "extracted"
     # rows with the same words take the run's statuses in order
     assert rows["step"][7] == "met on the schematic"
