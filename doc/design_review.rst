@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time from the requirements and the plan alone, by working concrete cases through it. The first review found DR1 to DR7 and the plan was corrected for each. The second review added R1 and R2. The first cut was then read as netlists and run logs and checked with runs that its own benches do not make, which found FC1 to FC11. The table keeps each failing case, its severity, the fix or the reason it stands open, and the test or run that covers it.
+The plan was reviewed twice before design work, each time from the requirements and the plan alone, by working concrete cases through it. The first review found DR1 to DR7 and the plan was corrected for each. The second review added R1 and R2. The first cut was then read as netlists and run logs and checked with runs that its own benches do not make, which found FC1 to FC11. The project with the core drawn and extracted was read and checked the same way, which found DC1 to DC7. The table keeps each failing case, its severity, the fix or the reason it stands open, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - 8 mismatch samples at tt trimmed at cal_lo to about 1 mV reach 6.7 mV at 1.30 V. The channel slopes differ by about 2 % sigma, and the offset bench measured at cal_lo alone.
      - high
      - offset_mv is the worst over 1.08, 1.20 and 1.32 V at the picked code, each level with its own local slope. The devices that set the channel gain were resized from a one-device-at-a-time Pelgrom sweep (make vco-mismatch), which left the gain mismatch near 1.3 % sigma (doc/notes/vco_mismatch.rst). The search therefore balances the channels in the middle of the rail, with cal_lo and cal_hi selected together, so that the gain error acts over 0.12 V on either side (doc/notes/mid_balance.rst).
-     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at tt in sign-off and at slow_cold and fast_hot once outside CI: worst 5.03 mV at tt (22 ns window), 5.82 and 4.46 mV at slow_cold and fast_hot (30 ns window), so the row is missed by one sample at tt and at slow_cold; gain mismatch 1.45, 1.60 and 1.12 % sigma (doc/notes/offset_bench.rst, signoff/pending)
+     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at tt in sign-off and at slow_cold and fast_hot once outside CI: worst 3.83 mV at tt in the clean-clone CI run at commit 8915c87, and 5.82 and 4.46 mV at slow_cold and fast_hot in the one-off runs, all with the 30 ns window, so the row is met at tt and missed by one sample at slow_cold. Gain mismatch 1.46, 1.60 and 1.12 % sigma (doc/notes/offset_bench.rst, signoff/pending)
    * - FC2
      - Untrimmed offset sigma 12.5 mV at tt and 14.1 mV at slow_cold against a trim range of +-39 mV.
      - medium
@@ -112,4 +112,38 @@ The plan was reviewed twice before design work, each time from the requirements 
      - medium
      - A kit inverter (carry_inverter) after count[0] carries the divided clock of each counter, and clk, vco_a with its divided clock and vco_b with its divided clock are asynchronous groups. The VCO clocks are timed at 600 MHz. Each corner is timed in its own session, because the flow's two-corner session gives the divided clocks the slow corner's latency at the fast corner too (doc/notes/flow.rst).
      - flow bench: setup slack 0.279 ns, hold slack 0.116 ns, no route violation, reset test on the routed netlist with no unknown output
-
+   * - DC1
+     - The offset bench at slow_cold on 20 samples of another seed, extracted core, reaches 7.15 mV over the rail with a gain mismatch sigma of about 2 %, while sign-off samples the offset at tt alone.
+     - high
+     - Open. The ring after itrim sets the gain mismatch, and resizing its devices has been tried (doc/notes/vco_mismatch.rst). A ring with another topology, chosen by the one-device Pelgrom sweep at three corners, and the core redrawn with it are the next step.
+     - signoff/pending (offset_trimmed_slow_cold, gain_mismatch, offset_rail_target, untrimmed_offset)
+   * - DC2
+     - The rail resonance sampled with the core extracted moves the held level 0.91 times the rail at tt, the still gain less the feedthrough, while the estimator converts with the static two-point line, so every line of a fast rail comes out about 0.8 dB low.
+     - medium
+     - Open. Less hold-side drain in the drawn switch, the feedthrough measured on chip by one more conversion and the estimator corrected by it are a later step.
+     - psd bench (harmonic_error_db), signoff/pending (sampler_feedthrough)
+   * - DC3
+     - The README and the datasheet gave results copied by hand from two different runs, and disagreed on the offset at tt.
+     - medium
+     - doc/tables.py (make tables) writes both results tables from the values of one sign-off run of both configurations and names its commit.
+     - tests/test_tables.py; the tables as written from the clean-clone CI run that they name
+   * - DC4
+     - A user with count files from the chip has to write Python to get a spectrum.
+     - medium
+     - Open, a later step: the estimator as a command.
+     - none yet
+   * - DC5
+     - The kit's extraction gives the n-wells no capacitance, so the switch well on in and the dummy well on hold are missing from every extracted tracking run.
+     - medium
+     - Open. The stand-in is one run by hand with both well capacitances added (1.071 GHz at slow_cold). A tracking deck with the wells as the kit's junction devices, in a project row at every corner, is the next step.
+     - signoff/pending (core_well_capacitance)
+   * - DC6
+     - Three runs give three apertures for one sampler (478 to 616 ps, 224 to 312 ps and 163 to 225 ps).
+     - low
+     - Open, the next step: one definition and one bench in a project row.
+     - signoff/pending (sampler_aperture, sampler_bench_in_ci)
+   * - DC7
+     - CI took 45 minutes on 8 cores against an aim of 30, and the sampled offset rows at slow_cold and fast_hot would add about 20 minutes.
+     - medium
+     - Open, the next step: CI kept under 75 minutes with those rows, and the offset bench's cost a sample cut where its accuracy allows.
+     - the CI log's bench times; signoff/pending (offset_bench_time, system_bench_time, droop_bench_time)
