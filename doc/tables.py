@@ -183,15 +183,14 @@ def list_table(table):
 
 def commit_of(runs):
     """The commit of the checkout that holds the run folders, marked when its tree was changed."""
-    checkout = runs.resolve().parent.parent
     try:
-        commit = subprocess.run(["git", "-C", str(checkout), "rev-parse", "--short=7", "HEAD"],
+        commit = subprocess.run(["git", "-C", str(runs), "rev-parse", "--short=7", "HEAD"],
                                 capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "-C", str(checkout), "status", "--porcelain",
+        changed = subprocess.run(["git", "-C", str(runs), "status", "--porcelain",
                                   "--untracked-files=no"],
                                  capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
-        raise TableError(f"{checkout} is not a git checkout, so the run has no commit") from None
+        raise TableError(f"{runs} is not inside a git checkout, so the run has no commit") from None
     return commit + (" with uncommitted changes" if changed else "")
 
 
