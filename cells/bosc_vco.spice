@@ -12,49 +12,46 @@ xf1 itrim vbp vddq vddq sg13_hv_pmos w=4.3u l=4u ng=1 ; 0.78 mv per sigma, 1.56 
 xf2 itrim vbp vddq vddq sg13_hv_pmos w=4.3u l=4u ng=1 ; as xf1
 xf3 itrim vbp vddq vddq sg13_hv_pmos w=4.3u l=4u ng=1 ; as xf1
 
-* starving mirrors
-* Every starver keeps its 8u/2u or 4u/2u: more channel area on ps or ns shares charge into the
-* ring node and the stage stops being current-limited (vco-mismatch trials E2, E3, F).
-xpd itrim itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; 13.8 mhz/ua from 20 to 30 ua at tt, 2u/1u gives 6.9 (vco_ring)
-xpm nb itrim vddq vddq sg13_hv_pmos w=16u l=2u ng=2 ; twice xpd, 26 ua more, so xnd can be twice a starver
-xnd nb nb vss vss sg13_hv_nmos w=8u l=2u ng=2 ; the largest gain term: 1.47 mv over the rail per sigma, 2.07 at 4u (vco-mismatch)
+* starved supply
+* Every ring pmos source sits on vp, fed by five separate copies of xpd, so the frequency
+* follows the header current and the ring devices enter only through vp. Separate instances
+* average the kit's 3 nm length term, which the fingers of one device do not.
+xpd itrim itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; reference of the header copies, kept so the trim dac step stays (trimdac-sizing)
+xph1 vp itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; copy of xpd, five set f_mid at 286 mhz at tt; 0.05 % gain per sigma each (vco-mismatch)
+xph2 vp itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; as xph1
+xph3 vp itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; as xph1
+xph4 vp itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; as xph1
+xph5 vp itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; as xph1
 
 * ring
-xps1 ps1 itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
-xpi1 n1 n5 ps1 vddq sg13_hv_pmos w=1u l=0.5u ng=1
-xni1 n1 n5 ns1 vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xns1 ns1 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
-
-xps2 ps2 itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
-xpi2 n2 n1 ps2 vddq sg13_hv_pmos w=1u l=0.5u ng=1
-xni2 n2 n1 ns2 vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xns2 ns2 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
-
-xps3 ps3 itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
-xpi3 n3 n2 ps3 vddq sg13_hv_pmos w=1u l=0.5u ng=1
-xni3 n3 n2 ns3 vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xns3 ns3 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
-
-xps4 ps4 itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
-xpi4 n4 n3 ps4 vddq sg13_hv_pmos w=1u l=0.5u ng=1
-xni4 n4 n3 ns4 vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xns4 ns4 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
-
-xps5 ps5 itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1
-xpi5 n5 n4 ps5 vddq sg13_hv_pmos w=1u l=0.5u ng=1
-xni5 n5 n4 ns5 vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xns5 ns5 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
+* The pmos wells stay on vddq. Their body effect holds vp near 1.8 to 2.0 V and keeps the
+* frequency close to linear in the header current (Kvco 321 mhz/v at 1.32 v, tt).
+xpi1 n1 n5 vp vddq sg13_hv_pmos w=8u l=0.6u ng=1 ; 0.6u cuts the 3 nm length term of 0.5u by a sixth; 8u sets the node charge (vco-mismatch)
+xni1 n1 n5 vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; half the pmos width
+xpi2 n2 n1 vp vddq sg13_hv_pmos w=8u l=0.6u ng=1 ; as xpi1
+xni2 n2 n1 vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; as xni1
+xpi3 n3 n2 vp vddq sg13_hv_pmos w=8u l=0.6u ng=1 ; as xpi1
+xni3 n3 n2 vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; as xni1
+xpi4 n4 n3 vp vddq sg13_hv_pmos w=8u l=0.6u ng=1 ; as xpi1
+xni4 n4 n3 vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; as xni1
+xpi5 n5 n4 vp vddq sg13_hv_pmos w=8u l=0.6u ng=1 ; as xpi1
+xni5 n5 n4 vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; as xni1
 
 * stop while run is low
-* The ring then rests with n1 low, so the operating point is unique and the ring starts
-* from the rising edge of run.
+* The ring then rests with n1 low and the header current flowing through xpi1 and xstop,
+* so vp stays within 20 mV of its running level and the operating point is unique.
 xrp run_b run vddq vddq sg13_hv_pmos w=1u l=0.5u ng=1
 xrn run_b run vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xstop n1 run_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; sinks the starved stage current, a ring-sized load on n1
+xstop n1 run_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; holds n1 below 0.35 v against the whole header current (vco-startup)
 
 * output buffer
-xpb buf n5 vddq vddq sg13_hv_pmos w=1u l=0.5u ng=1
-xnb buf n5 vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xpo osc buf vddq vddq sg13_hv_pmos w=4u l=0.5u ng=2 ; 0.12 ns down-shifter edges at 406 mhz, slow_cold; 8u/4u drew 38 ua more (one-off vco_ring runs)
+* The buffer runs from its own supply vpb, because on vp its crowbar charge moved the gain
+* by up to 0.7 % per sigma of one device (vco-mismatch). osc swings from 0 to vpb.
+xpbh1 vpb itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; two copies of xpd hold vpb at 1.9 to 2.3 v (vco-startup)
+xpbh2 vpb itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; as xpbh1
+xdb vpb vss cap_cmim w=20u l=20u ; 600 ff carries the down-shifter's charge on each rising edge of osc
+xpb buf n5 vpb vddq sg13_hv_pmos w=2u l=0.5u ng=1
+xnb buf n5 vss vss sg13_hv_nmos w=3u l=0.6u ng=1 ; wider than xpb for a 51 to 58 % duty at vco (vco-mismatch)
+xpo osc buf vpb vddq sg13_hv_pmos w=4u l=0.5u ng=2
 xno osc buf vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 .ends

@@ -4,6 +4,8 @@ channel gain and offset against one device at a time moved by its pelgrom sigma
 .include bosc_follower.spice
 .include bosc_vco.spice
 .include bosc_downshift.spice
+* one-device list of the follower and vco cells, written by the make rule
+.include devices.sp
 
 vq vddq 0 {vddq}
 vd vdd 0 {vdd}
@@ -34,24 +36,11 @@ rrun runsrc run 50
 
 .options method=gear reltol=1e-4
 .csparam vq={vddq}
+.csparam vd={vdd}
 
 .control
 set num_threads=1
-save osc vq#branch
-
-* channel devices, shared bias left out because both channels see it
-set devices = ( n.xf.xsf.nsg13_hv_pmos n.xf.xcs.nsg13_hv_pmos
-+ n.xv.xvi.nsg13_hv_nmos n.xv.xrd.nr1
-+ n.xv.xf1.nsg13_hv_pmos n.xv.xf2.nsg13_hv_pmos n.xv.xf3.nsg13_hv_pmos
-+ n.xv.xpd.nsg13_hv_pmos n.xv.xpm.nsg13_hv_pmos n.xv.xnd.nsg13_hv_nmos
-+ n.xv.xps1.nsg13_hv_pmos n.xv.xps2.nsg13_hv_pmos n.xv.xps3.nsg13_hv_pmos
-+ n.xv.xps4.nsg13_hv_pmos n.xv.xps5.nsg13_hv_pmos
-+ n.xv.xns1.nsg13_hv_nmos n.xv.xns2.nsg13_hv_nmos n.xv.xns3.nsg13_hv_nmos
-+ n.xv.xns4.nsg13_hv_nmos n.xv.xns5.nsg13_hv_nmos
-+ n.xv.xpi1.nsg13_hv_pmos n.xv.xni1.nsg13_hv_nmos n.xv.xpi2.nsg13_hv_pmos n.xv.xni2.nsg13_hv_nmos
-+ n.xv.xpi3.nsg13_hv_pmos n.xv.xni3.nsg13_hv_nmos n.xv.xpi4.nsg13_hv_pmos n.xv.xni4.nsg13_hv_nmos
-+ n.xv.xpi5.nsg13_hv_pmos n.xv.xni5.nsg13_hv_nmos )
-set kinds = ( p p n r p p p p p n p p p p p n n n n n p n p n p n p n p n )
+save vco vq#branch
 
 * kit mismatch data: avt and the current factor from sg13g2_moshv_mismatch.lib (per um of
 * sqrt(w l)), 3 nm on w and l each; rppd sheet 1.5 % per um and 0.01 um on w (resistors_mod_mismatch.lib)
@@ -68,10 +57,9 @@ let gm_id_source = @n.xf.xcs.nsg13_hv_pmos[gm] / @n.xf.xcs.nsg13_hv_pmos[ids]
 let gm_id_vtoi = @n.xv.xvi.nsg13_hv_nmos[gm] / @n.xv.xvi.nsg13_hv_nmos[ids]
 let gm_id_fixed = @n.xv.xf1.nsg13_hv_pmos[gm] / @n.xv.xf1.nsg13_hv_pmos[ids]
 let gm_id_pdiode = @n.xv.xpd.nsg13_hv_pmos[gm] / @n.xv.xpd.nsg13_hv_pmos[ids]
-let gm_id_ndiode = @n.xv.xnd.nsg13_hv_nmos[gm] / @n.xv.xnd.nsg13_hv_nmos[ids]
 let i_vtoi_ua = @n.xv.xvi.nsg13_hv_nmos[ids] * 1e6
 let i_diode_ua = -@n.xv.xpd.nsg13_hv_pmos[ids] * 1e6
-echo "point gm_id follower $&gm_id_follower source $&gm_id_source vtoi $&gm_id_vtoi fixed $&gm_id_fixed pdiode $&gm_id_pdiode ndiode $&gm_id_ndiode"
+echo "point gm_id follower $&gm_id_follower source $&gm_id_source vtoi $&gm_id_vtoi fixed $&gm_id_fixed pdiode $&gm_id_pdiode"
 echo "point i_vtoi_ua $&i_vtoi_ua i_diode_ua $&i_diode_ua"
 
 set total_offset = 0
@@ -131,7 +119,7 @@ while $index <= $#devices
       end
     end
 
-    * whole periods of osc over the last 30 ns of each level
+    * whole periods of the down-shifter's output over the last 30 ns of each level
     tran 20p 320n
     let freq = vector(4)
     let window = 0
@@ -141,11 +129,11 @@ while $index <= $#devices
       let first = 0
       let second = 0
       let last = 0
-      meas tran first when v(osc)=$&vq/2 rise=1 td=$&start
-      meas tran second when v(osc)=$&vq/2 rise=2 td=$&start
+      meas tran first when v(vco)=$&vd/2 rise=1 td=$&start
+      meas tran second when v(vco)=$&vd/2 rise=2 td=$&start
       if second > first
         let periods = floor((end - first) / (second - first))
-        meas tran last when v(osc)=$&vq/2 rise=$&periods td=$&start
+        meas tran last when v(vco)=$&vd/2 rise=$&periods td=$&start
         * a first period far from the mean one means a glitch or a ring in a harmonic mode
         if last > second
           let spread = abs((last - first) / (periods - 1) / (second - first) - 1)
@@ -155,7 +143,7 @@ while $index <= $#devices
         end
       end
       if freq[window] = 0
-        echo "failed: no periods of osc at level $&window, trial $index $term"
+        echo "failed: no periods of vco at level $&window, trial $index $term"
       end
       let window = window + 1
     end
@@ -172,6 +160,10 @@ while $index <= $#devices
       let kvco_mid = slope[2] / 1e6
       let kvco_high = slope[3] / 1e6
       echo "nominal f_mid_mhz = $&f_mid_mhz chord_mhz_per_v = $&chord_mhz_per_v"
+      meas tran high_start when v(vco)=$&vd/2 rise=1 td=210n
+      meas tran high_end when v(vco)=$&vd/2 fall=1 td=$&high_start
+      let duty_pct = (high_end - high_start) * freq[2] * 100
+      echo "nominal duty_pct = $&duty_pct at 1.20 v"
       echo "nominal kvco_mhz_per_v 1.08 $&kvco_low 1.12 $&kvco_cal 1.20 $&kvco_mid 1.32 $&kvco_high"
     end
 

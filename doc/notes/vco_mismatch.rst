@@ -5,8 +5,8 @@ Two groups of devices set how well the channels match. Everything ahead of the
 itrim node (the follower, the V-to-I transistor, its rppd and the three
 fixed-current units) adds a current at itrim, which the trim DAC cancels at every
 level, so it moves the untrimmed offset but hardly the gain. Everything after
-itrim (the pmos diode xpd, the mirror xpm, the nmos diode xnd, the starvers and the
-ring inverters) scales the starving currents or the stage delay, so it moves the
+itrim (the pmos diode xpd, the header copies xph1 to xph5 and the ring inverters)
+scales the ring's supply current or the charge it takes per period, so it moves the
 gain as well, and a trim at cal_lo leaves its error at the other levels.
 
 Mismatch data
@@ -39,10 +39,14 @@ Sizing deck
 `make -j3 vco-mismatch` runs sizing/vco_mismatch.sp on the schematic at tt,
 slow_cold and fast_hot side by side and writes build/sizing/vco_mismatch/CORNER.txt,
 with the devices sorted by offset. One corner takes about 14 minutes on one core.
+The sweep takes every transistor and rppd of the follower and of the VCO cell from the
+cells themselves, and a trial cell runs in its own folder with MISMATCH_VCO and
+MISMATCH_RUN set on the make command line.
 
 The deck drives one channel (bias, follower, VCO, down-shifter as load) from an
 ideal hold source at 1.08, 1.12, 1.20 and 1.32 V, 80 ns each, and measures the
-frequency over whole periods in the last 30 ns of each level. The cell no longer
+frequency over whole periods of the down-shifter's output at vdd/2 in the last 30 ns
+of each level, because osc no longer swings to vddq. The cell no longer
 carries the ring wire loads, so the deck adds the same 2 fF on each ring node
 from outside. A first run holds every level 20 mV higher and gives the local
 slopes. Each device then gets one run with delvto at one sigma and one with factuo
@@ -67,50 +71,46 @@ current at itrim, where the V-to-I adds its own.
 Results
 -------
 
-From `make -j3 vco-mismatch` on the schematic with the sizes of trial K below,
-which cells/ keeps except for the follower. Each entry is one channel's one-sigma
-figure of a device group, the root sum of squares over its devices and both terms.
+From `make -j3 vco-mismatch` on the schematic of the present cell, whose ring is
+candidate A2 of Ring on a shared supply below. Each entry is one channel's
+one-sigma figure of a device group, the root sum of squares over its devices and
+both terms.
 
 =================== ========= ======== ========
 Group at tt         offset_mv gain_pct rail_mv
 =================== ========= ======== ========
-nmos diode xnd      3.26      0.73     1.48
-nmos starvers       2.06      0.45     0.93
-ring pmos xpi1-5    0.50      0.35     0.74
-mirror xpm          1.26      0.30     0.60
-pmos diode xpd      2.36      0.23     0.45
-ring nmos xni1-5    1.26      0.15     0.35
-rppd xrd            1.16      0.08     0.17
-pmos starvers       0.31      0.08     0.17
-V-to-I xvi          1.30      0.01     0.03
-follower xsf        1.22      0.00     0.01
-follower xcs        0.64      0.00     0.01
-fixed units xf1-3   1.35      0.00     0.01
+pmos diode xpd      2.16      0.24     0.45
+headers xph1-5      1.01      0.11     0.20
+ring pmos xpi1-5    0.35      0.09     0.19
+rppd xrd            1.09      0.07     0.14
+ring nmos xni1-5    0.17      0.06     0.12
+buffer headers      0.04      0.03     0.05
+buffer xpb to xno   0.06      0.03     0.06
+V-to-I xvi          1.30      0.02     0.05
+follower xsf        2.68      0.01     0.04
+follower xcs        1.13      0.01     0.03
+fixed units xf1-3   1.35      0.01     0.03
+stop devices        0.01      0.01     0.03
 =================== ========= ======== ========
 
-=================== ======== ========= ========
-Pair, one sigma     tt       slow_cold fast_hot
-=================== ======== ========= ========
-offset_mv           7.84     9.37      6.51
-gain_pct            1.43     1.51      1.28
-rail_mv             2.95     3.01      2.70
-f_mid_mhz           294      308       269
-Kvco 1.08 to 1.32   559-409  459-332   602-469  MHz/V
-=================== ======== ========= ========
+===================== ======== ========= ========
+Pair, one sigma       tt       slow_cold fast_hot
+===================== ======== ========= ========
+offset_mv             6.17     6.51      5.89
+gain_pct              0.42     0.42      0.44
+rail_mv               0.81     0.86      0.84
+f_mid_mhz             286      294       268
+Kvco 1.08, 1.32 MHz/V 374, 321 352, 308  387, 320
+duty at vco, %        55       51        58
+===================== ======== ========= ========
 
-The follower is back at the first cut's 4u/1u on a 2u/2u source, because the
-8u/2u follower slowed the settling of hold on the extracted core, as described in
-Hold droop on the extracted core. Its devices then give 2.42 and 1.26 mV (the
-first-cut run of the deck), which raises the pair offset sigma at tt to 8.5 mV by
-the same root sum.
+The starved ring of trial K gave 7.84, 9.37 and 6.51 mV of pair offset, 1.43, 1.51
+and 1.28 % of gain and 2.95, 3.01 and 2.70 mV over the rail at the same corners.
+The present cell draws 247.8 uA of vddq per channel at tt, bias included.
 
-An earlier version of the deck, with the inverters of two of the five stages, gave
-the first cut 11.0 mV of pair offset and 3.6 mV over the rail at tt, which is
-1.8 % of gain over the 0.2 V from cal_lo to 1.32 V. The untrimmed offset target
-(9.5 mV) is met by the VCO and follower alone at tt and fast_hot and missed at
-slow_cold, before the sampler, mux and trim DAC add their share. The gain target
-(0.6 %) is missed at every corner. Of the pair sigma at tt the nmos diode alone
-gives 1.0 %, the nmos starvers 0.64 % and the ring pmos devices 0.5 %.
+xpd now sets two thirds of the gain variance, and it stays as it is because the
+trim DAC's step referred to hold depends on it. The untrimmed offset is led by the
+follower and xpd.
 
 Attempts
 --------
@@ -126,22 +126,22 @@ Trial    Change from the first cut                 f_mid     Kvco 1.08   Result
 first    none                                      290       567 to 417  gain 1.8 % pair, offset 11.0 mV pair
 E        xpm 16u/2u ng=2, xnd 8u/2u ng=2           290       567 to 416  xnd 1.96 to 1.40 mV over the rail, 26 uA
 E2       E with xnd 16u/4u, starvers 8u/4u         623       297 to 175  not starved any more: more channel charge on
-                                                                       ns shares into the ring node
+                                                                         ns shares into the ring node
 E3       E with xnd 8u/4u, starvers 4u/4u          526       697 to 237  the same
 F        E with xnd 4u/4u, starvers 2u/4u          344       762 to 398  xnd 0.69 mV and a starver 0.09 mV, but each
-                                                                       ring inverter 0.96 mV2 against 0.17
+                                                                         ring inverter 0.96 mV2 against 0.17
 H        E with ring inverters 1.5u and 0.75u      170       322 to 356  inverters near 0.1 mV, but f far too low
 J        H with xpm, xnd as first cut and the      325       317 to 260  more current undoes H: inverters back to
-         fixed units at 0.75u/2u                                       0.2 mV and Kvco short at the corners
-K        E with xvi 16u/2u, rppd 2u/140u, follower 294       559 to 409  kept but for the follower: offset 7.9 mV
-         8u/2u on a 4.3u/4u source, fixed units                        pair, gain 1.49 % pair
-         4.3u/4u
+         fixed units at 0.75u/2u                                         0.2 mV and Kvco short at the corners
+K        E with xvi 16u/2u, rppd 2u/140u,          294       559 to 409  kept but for the follower: offset 7.9 mV
+         follower 8u/2u on a 4.3u/4u source,                             pair, gain 1.49 % pair
+         fixed units 4.3u/4u
 L        K with xpm 24u/2u ng=3, xnd 12u/2u ng=3   294       558 to 409  gain 1.36 %, 26 uA more and itrim settles
-                                                                       a quarter slower, not kept
+                                                                         a quarter slower, not kept
 P        K with pmos starvers 4u/2u                171       319 to 342  pmos side sets the delay: gain near 0.7 %,
-                                                                       but f far too low
+                                                                         but f far too low
 Q        P with xpm, xnd as first cut and the      335       291 to 237  the nmos ring devices take over (xni1 0.72 mV
-         fixed units at 1.4u/4u                                        over the rail) and Kvco falls below 250
+         fixed units at 1.4u/4u                                          over the rail) and Kvco falls below 250
 ======== ========================================= ========= =========== ============================================
 
 A diode at a longer length than its starvers (xnd 12u/6u on 4u/2u starvers, no
@@ -156,3 +156,70 @@ ring harder (H, P) made it match well but run at 170 MHz, and every way back to
 250 to 330 MHz with the same device list (J, Q) brought the inverter terms back. A
 gain mismatch of 0.6 % was not reached by any trial that keeps the frequency in
 250 to 330 MHz at tt.
+
+Ring on a shared supply
+-----------------------
+
+Each candidate below ran `make -j3 vco-mismatch` with MISMATCH_VCO on its own copy
+of the cell at tt, slow_cold and fast_hot, with the whole device list of that
+copy. Everything up to and including itrim is the same as in the first cut. In the
+same deck the cell before this change gave f_mid 249 MHz and 258.8 uA of vddq per
+channel, bias included, at tt (one nominal run).
+
+Candidate A feeds every ring pmos source from one node vp, supplied by pmos copies
+of xpd from vddq, and takes the ring nmos straight to vss. The frequency then follows
+the header current over the charge the ring takes per period, and a ring device
+moves it only through vp. Candidate B keeps the starved ring and scales the ring
+inverters and every starving current by 1.4, which costs 51 uA more per channel at
+tt against the 70 uA allowed.
+
+========= ==================================== ============= =========== ================ ======== =====================================
+Candidate Change                               f_mid MHz     Kvco 1.32 V gain_pct pair    iq at tt Result
+                                               tt, sc, fh    MHz/V, tt   tt, sc, fh       uA
+========= ==================================== ============= =========== ================ ======== =====================================
+A1        one header 32u/2u ng=4, ring 4u/0.5u 305, 314, 287 367         1.09, 0.58, 1.35 179.6    buffer on vp, xpb alone 0.50 % at tt
+          and 2u/0.6u, pmos wells on vddq,                                                         and 0.71 % at fast_hot, dropped
+          buffer on vp
+B         ring inverters 1.4u/0.5u and         307, 341, 252 516         1.45, 1.50, 1.24 310.2    every term falls by only 1/sqrt(1.4),
+          0.7u/0.6u, starvers, xpm and xnd                                                         dropped
+          at 1.4 times
+A2        five separate 8u/2u headers, ring    286, 294, 268 321         0.42, 0.42, 0.44 247.8    kept
+          8u/0.6u and 4u/0.6u, buffer on its
+          own supply vpb from two more copies
+          with 600 fF
+========= ==================================== ============= =========== ================ ======== =====================================
+
+The figures of A2 at every corner are those of Results. On vp the output buffer draws its crowbar charge and the down-shifter's gate charge
+from the ring's own supply, so its device mismatch moved the frequency (A1). A2
+gives the buffer a supply of its own, vpb, held by a 600 fF cap_cmim, and its four
+devices then give 0.03 % together. The pmos wells on vddq raise the ring pmos
+threshold by body effect, which keeps vp near 1.8 to 2.0 V and the frequency close
+to linear in the current. A ring pmos at 1u length raised vp to 2.6 V and brought
+Kvco at 1.32 V down to 205 MHz/V at tt in a nominal run, so the ring keeps 0.6u.
+Separate header instances average the kit's 3 nm length term, which the four
+fingers of one 32u device did not (0.18 % of gain from its current factor in A1).
+
+Start-up
+--------
+
+`make -j3 vco-startup` runs sizing/vco_startup.sp on the same channel with hold at
+1.08 and 1.32 V, run low from the operating point and rising at 20 ns. While run is
+low, xstop holds n1 low and the whole header current flows through xpi1 and xstop,
+so vp stays within 20 mV of its running level. vpb has no load while stopped and
+rests at vddq.
+
+=============================== ========== ========== ==========
+Figure, hold 1.08 and 1.32 V    tt         slow_cold  fast_hot
+=============================== ========== ========== ==========
+n1 while stopped, V             0.19, 0.30 0.18, 0.27 0.21, 0.34
+vp stopped, running, V          1.84, 1.83 1.87, 1.86 1.80, 1.79
+vpb running, V                  2.01, 2.21 2.09, 2.25 1.90, 2.15
+first vco edge after run, ns    2.8, 2.1   2.6, 2.1   3.1, 2.3
+ring period within 0.5 %, ns    22, 20     21, 19     24, 21
+vddq stopped, bias included, uA 175, 230   169, 220   178, 237
+=============================== ========== ========== ==========
+
+The system bench releases reset at 22 ns, and the sequencer enables the counters
+for the first conversion on the clock edge at 85 ns, so the ring has settled with
+more than 35 ns to spare. 50 ns after run rises vpb is still 0.03 to 0.22 V above
+its running level, which moves only the delay from n5 to vco and not its period.
