@@ -1,12 +1,12 @@
 sampler gain and aperture of both channels
 .csparam vq={vddq}
 
-* rail: 1.08 V, 1.32 V and 1.20 V held still, then a 40 mV/ns ramp through 1.20 V
-* Each held level is read twice, with the rail still and after it has returned to 1.20 V,
-* because the rail keeps coupling into hold and the gain is taken without that share.
+* rail: 1.08 V, 1.32 V and 1.20 V held still, then a 40 mV/ns ramp through 1.20 V that stays at its top
+* Each still level is read twice, with the rail still and after it has returned to 1.20 V, so that the
+* step between the two readings gives the feedthrough.
 vsrc src 0 pwl(0 1.08 35n 1.08 36n 1.20
 + 52n 1.20 53n 1.32 85n 1.32 86n 1.20
-+ 136n 1.20 137n 1.14 158.55n 1.14 163.05n 1.32 174n 1.32 175n 1.20)
++ 136n 1.20 137n 1.14 158.55n 1.14 163.05n 1.32)
 rsrc src rail 5
 vcallo cal_lo 0 1.12
 vcalhi cal_hi 0 1.28
@@ -50,20 +50,21 @@ xwitrim itrim_b 0 cparasitic c=15f
 .control
 set num_threads=1
 save rail samp_a samp_b hold_a hold_b
-tran 20p 186n 0 20p
+tran 20p 177n 0 20p
 let half = vq/2
 
 * levels, each hold read over 10 ns so that ring ripple averages out
 meas tran rail_low avg v(rail) from=10n to=19n
 meas tran rail_high avg v(rail) from=60n to=69n
 meas tran rail_mid avg v(rail) from=110n to=119n
+meas tran rail_top avg v(rail) from=167n to=177n
 foreach channel a b
   meas tran still_low_$channel avg v(hold_$channel) from=24n to=34n
   meas tran back_low_$channel avg v(hold_$channel) from=40n to=50n
   meas tran still_high_$channel avg v(hold_$channel) from=74n to=84n
   meas tran back_high_$channel avg v(hold_$channel) from=90n to=100n
   meas tran still_mid_$channel avg v(hold_$channel) from=124n to=134n
-  meas tran ramp_$channel avg v(hold_$channel) from=176n to=186n
+  meas tran ramp_$channel avg v(hold_$channel) from=167n to=177n
 end
 
 * gain: held step once the rail is back at 1.20 V, over the input step
@@ -71,8 +72,10 @@ end
 let step = rail_high - rail_low
 let sampler_gain_a = (back_high_a - back_low_a)/step
 let sampler_gain_b = (back_high_b - back_low_b)/step
-let feedthrough_a_pct = 100*((still_high_a - still_low_a) - (back_high_a - back_low_a))/step
-let feedthrough_b_pct = 100*((still_high_b - still_low_b) - (back_high_b - back_low_b))/step
+let feedthrough_a = ((still_high_a - still_low_a) - (back_high_a - back_low_a))/step
+let feedthrough_b = ((still_high_b - still_low_b) - (back_high_b - back_low_b))/step
+let feedthrough_a_pct = 100*feedthrough_a
+let feedthrough_b_pct = 100*feedthrough_b
 let sampler_gain = (sampler_gain_a + sampler_gain_b)/2
 echo "sampler_gain_a = $&sampler_gain_a"
 echo "sampler_gain_b = $&sampler_gain_b"
@@ -80,16 +83,24 @@ echo "sampler_gain = $&sampler_gain"
 echo "feedthrough_a_pct = $&feedthrough_a_pct"
 echo "feedthrough_b_pct = $&feedthrough_b_pct"
 
-* aperture: the ramp's held level against the still one, both read with the rail at 1.20 V
+* aperture: the rail level that the ramp's held level stands for, against the still one at 1.20 V
+* With hold = c + gain x rail(ts + aperture) + feedthrough x (rail(t) - rail(ts + aperture)), the held
+* rise less the feedthrough of the rail's rise, over the gain less the feedthrough, is the sampled rise.
 * A failed crossing keeps the value set here, so its figure is left out.
 let slope = (1.32 - 1.14)/4.5n
 let edge_a = -1
 let edge_b = -1
 meas tran edge_a when v(samp_a)=$&half fall=4
 meas tran edge_b when v(samp_b)=$&half fall=4
-let ramp_centre = 160.05n
-let aperture_a_ps = 1e12*((ramp_a - still_mid_a)/(sampler_gain_a*slope) + ramp_centre - edge_a)
-let aperture_b_ps = 1e12*((ramp_b - still_mid_b)/(sampler_gain_b*slope) + ramp_centre - edge_b)
+* The edge kicks the rail by a few mV, so the ramp's 1.20 V instant is taken from its course 30 mV earlier.
+let early = rail_mid - 0.03
+meas tran ramp_early when v(rail)=$&early rise=1 td=150n
+let ramp_mid = ramp_early + 0.03/slope
+let rail_rise = rail_top - rail_mid
+let sampled_a = (ramp_a - still_mid_a - feedthrough_a*rail_rise)/sampler_gain_a
+let sampled_b = (ramp_b - still_mid_b - feedthrough_b*rail_rise)/sampler_gain_b
+let aperture_a_ps = 1e12*(ramp_mid + sampled_a/slope - edge_a)
+let aperture_b_ps = 1e12*(ramp_mid + sampled_b/slope - edge_b)
 if edge_a > 0
   echo "aperture_a_ps = $&aperture_a_ps"
 end

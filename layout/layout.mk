@@ -11,3 +11,9 @@ layout-picture: layout
 core-parasitics: layout
 	signoff extract signoff/bosc_core.toml bosc_core
 	$(PYTHON) layout/coupling.py build/extracted/bosc_core.spice
+
+# n-well junctions of the drawn core, which its extraction leaves out
+.PHONY: core-wells
+all: core-wells
+core-wells: layout
+	CORE_GDS=build/gds/bosc_core.gds CORE_WELLS=build/gds/bosc_core_wells.spice klayout -zz -r layout/wells.py

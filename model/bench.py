@@ -53,7 +53,6 @@ def figures(parameters, runs, table):
         "pedestal_a_mv": a.pedestal_v * 1e3,
         "pedestal_b_mv": b.pedestal_v * 1e3,
         "pedestal_curvature_per_v": 0.5 * (a.pedestal_curvature_per_v + b.pedestal_curvature_per_v),
-        "aperture_ps": parameters.aperture_s * 1e12,
         "feedthrough_pct": parameters.feedthrough * 100,
         "f0_a_mhz": a.f0_hz / 1e6,
         "f0_b_mhz": b.f0_hz / 1e6,

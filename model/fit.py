@@ -29,15 +29,8 @@ LEVEL_VECTORS = ("vco_a", "vco_b", "xafe.hold_a", "xafe.hold_b")
 TRIM_LEVEL = 1.19
 TRIM_CODES = (8, 24)
 
-# sampler run with the rings stopped
-SAMPLER_LOW = 1.09
-SAMPLER_HIGH = 1.29
-SAMPLER_MID = 1.19
-RAMP_V_PER_NS = 0.04
-
-# With the rings stopped nothing in the deck moves faster than samp's edge, and a 100 ps step
-# moved the aperture by 1 % against 20 ps.
-STOPPED_STEP = " 0 100p"
+# the sampler bench's deck, which defines the aperture
+SAMPLER_DECK = Path(__file__).resolve().parent.parent / "benches" / "sampler.sp"
 
 NOISE_LEVEL = 1.20
 NOISE_START_HZ = 1e3
@@ -237,54 +230,17 @@ def fit_channel(levels, held, frequencies):
 
 
 def sampler_run(corner, folder, run=spice.run):
-    """Still gain, feedthrough and aperture of both samplers, rings stopped.
+    """Aperture and feedthrough of both samplers, from the sampler bench's deck on the corner's cells.
 
-    Samples at 20 and 50 ns take the low and high levels with the rail still. The rail then falls
-    100 mV in hold (feedthrough), the middle level is sampled still at 100 ns, and at 140 ns a
-    40 mV/ns ramp passes it at samp's edge; each hold is read with the rail still or back there.
+    The aperture is the sampler bench's figure, so the model runs that deck as it stands rather than
+    a ramp of its own.
     """
-    stem = "sampler"
-    low, high, mid = SAMPLER_LOW, SAMPLER_HIGH, SAMPLER_MID
-    ramp_edge = 140.0
-    ramp_centre = ramp_edge + EDGE_NS / 2
-    ramp_start = mid - RAMP_V_PER_NS * 1.5
-    ramp_stop = mid + RAMP_V_PER_NS * 3.0
-    rail = [(0, low), (32, low), (32.1, high), (62, high), (63, mid), (112, mid), (112.1, ramp_start),
-            (ramp_centre - 1.5, ramp_start), (ramp_centre + 3.0, ramp_stop), (150, ramp_stop), (151, mid)]
-    samp = [(0, 1), (20, 1), (20.1, 0), (32, 0), (32.1, 1), (50, 1), (50.1, 0), (78, 0), (78.1, 1),
-            (100, 1), (100.1, 0), (112, 0), (112.1, 1), (ramp_edge, 1), (ramp_edge + EDGE_NS, 0)]
-    reads = {"low": (24, 30), "high": (54, 60), "fallen": (70, 76), "mid": (104, 110), "ramp": (158, 164)}
-    vectors = ("xafe.hold_a", "xafe.hold_b", "samp")
-    text = deck(corner, stem, pwl(rail), pwl(samp, "vddq"), transient(stem, 164, vectors, STOPPED_STEP),
-                running=False)
-    run(text, folder, stem, [])
-    columns = waveform.read_columns(Path(folder) / f"{stem}.data", [f"v({vector})" for vector in vectors])
-    times = columns["time"]
-    edges = waveform.falling_crossings(times, columns["v(samp)"], float(corner["SIGNOFF_VDDQ"]) / 2)
-    edge = [time for time in edges if time > (ramp_edge - 1) * 1e-9]
-    if not edge:
-        raise spice.SimulationError("samp has no falling edge at the ramp")
-    results = {}
-    for name in ("a", "b"):
-        hold = {key: waveform.mean(times, columns[f"v(xafe.hold_{name})"], start * 1e-9, end * 1e-9)
-                for key, (start, end) in reads.items()}
-        results[name] = sampler_terms(hold, low, high, mid, RAMP_V_PER_NS * 1e9, ramp_centre * 1e-9, edge[0])
-    return results
-
-
-def sampler_terms(hold, low, high, mid, slope_v_per_s, centre_s, edge_s):
-    """Still gain, feedthrough and aperture from the held readings of one channel.
-
-    The ramp's reading is taken with the rail back at mid, so it carries the feedthrough of the
-    ramp's excursion; the gain that refers it to time is the still gain less the feedthrough.
-    """
-    gain = (hold["high"] - hold["low"]) / (high - low)
-    feedthrough = (hold["fallen"] - hold["high"]) / (mid - high)
-    returned = gain - feedthrough
-    if not returned > 0:
-        raise spice.SimulationError(f"sampler gain {gain:.4g} with feedthrough {feedthrough:.4g} leaves nothing")
-    instant = centre_s + (hold["ramp"] - hold["mid"]) / (returned * slope_v_per_s)
-    return {"still_gain": gain, "feedthrough": feedthrough, "aperture_s": instant - edge_s}
+    body = SAMPLER_DECK.read_text().split("\n", 1)[1]
+    text = f"* sampler\n.include {corner['SIGNOFF_HEADER']}\n.include {corner['SIGNOFF_NETLIST']}\n{body}"
+    names = [f"{term}_{name}_{unit}" for name in ("a", "b") for term, unit in (("aperture", "ps"), ("feedthrough", "pct"))]
+    figures = run(text, folder, "sampler", names)
+    return {name: {"aperture_s": figures[f"aperture_{name}_ps"] * 1e-12,
+                   "feedthrough": figures[f"feedthrough_{name}_pct"] / 100} for name in ("a", "b")}
 
 
 def noise_run(corner, folder, run=spice.run):

@@ -72,21 +72,6 @@ def test_unfinished_level_fails():
         fit.fit_channel(levels, [held(v) for v in levels], frequencies)
 
 
-@pytest.mark.parametrize("aperture_s", [250e-12, -80e-12])
-def test_sampler_terms_are_recovered(aperture_s):
-    gain, feedthrough, pedestal = 0.95, 0.08, -0.04
-    low, high, mid = 1.09, 1.29, 1.19
-    slope, centre, edge = 40e6 * 1e3, 140.05e-9, 140.06e-9
-    still = lambda level: pedestal + gain * level
-    instant = edge + aperture_s
-    hold = {"low": still(low), "high": still(high), "fallen": still(high) + feedthrough * (mid - high),
-            "mid": still(mid), "ramp": still(mid) + (gain - feedthrough) * slope * (instant - centre)}
-    terms = fit.sampler_terms(hold, low, high, mid, slope, centre, edge)
-    assert terms["still_gain"] == pytest.approx(gain, rel=1e-9)
-    assert terms["feedthrough"] == pytest.approx(feedthrough, rel=1e-9)
-    assert terms["aperture_s"] == pytest.approx(aperture_s, abs=1e-15)
-
-
 def test_schedule_samples_each_level_after_tracking():
     windows, rail, samp, stop = fit.schedule([1.07, 1.11, 1.13])
     first = fit.FIRST_SAMPLE_NS + fit.EDGE_NS + fit.FIRST_SETTLE_NS
@@ -165,3 +150,34 @@ def test_noise_run_reads_the_integrated_noise(tmp_path):
 def test_implausible_noise_fails(tmp_path, value):
     with pytest.raises(spice.SimulationError):
         fit.noise_run(corner(), tmp_path, lambda *arguments: {"onoise_total": value})
+
+
+def printing_run(output):
+    """Stands for ngspice: the sampler deck's printed lines, read as spice.run reads them."""
+    seen = []
+
+    def run(deck_text, folder, stem, names):
+        seen.append(deck_text)
+        return spice.parse_figures(output, names)
+
+    return run, seen
+
+
+def test_sampler_run_takes_the_benchs_deck_and_its_units(tmp_path):
+    output = ("aperture_a_ps = 262.76\naperture_b_ps = -81.5\n"
+              "feedthrough_a_pct = 9.4854\nfeedthrough_b_pct = 4.5\naperture_ps = 90.6\n")
+    run, seen = printing_run(output)
+    terms = fit.sampler_run(corner(), tmp_path, run)
+    assert terms["a"] == pytest.approx({"aperture_s": 262.76e-12, "feedthrough": 0.094854}, rel=1e-12)
+    assert terms["b"] == pytest.approx({"aperture_s": -81.5e-12, "feedthrough": 0.045}, rel=1e-12)
+    deck = seen[0].splitlines()
+    assert deck[1:3] == [".include header.spice", ".include cells.spice"]
+    assert deck[3:] == fit.SAMPLER_DECK.read_text().splitlines()[1:]
+
+
+@pytest.mark.parametrize("output", ["aperture_a_ps = 262.76\nfeedthrough_a_pct = 9.5\nfeedthrough_b_pct = 9.5\n",
+                                    "aperture_a_ps = 262.76\naperture_b_ps = 26x\n"
+                                    "feedthrough_a_pct = 9.5\nfeedthrough_b_pct = 9.5\n"])
+def test_sampler_run_without_a_channels_aperture_fails(tmp_path, output):
+    with pytest.raises(spice.SimulationError):
+        fit.sampler_run(corner(), tmp_path, printing_run(output)[0])

@@ -142,13 +142,42 @@ These runs used the 8u/2u follower source device then in cells/bosc_follower.spi
 The schematic no longer carries the sampler's wire loads.
 
 The extracted netlist has no n-well junction capacitance. The kit's Magic
-extraction gives the wells no device and no capacitance, so the switch well
-(77 um2, 41 um of edge, on in) and the dummy well (25 um2, 25 um of edge, on hold)
-add nothing. The kit's n-well to substrate diode of its isolation box (ddnwpsub)
-has 0.070 fF/um2 and 0.47 fF/um of edge at zero bias, which gives about 25 fF on
-in and 14 fF on hold, and a little over half of that at 1.2 V of reverse bias. The
-tracking deck with 21 fF added on in_a and 13 fF on hold_a gives 1.285 GHz at tt
-and 1.071 GHz at slow_cold on the extracted core.
+extraction gives the wells no device and no capacitance, and its KLayout LVS
+extracts no n-well diode, so the switch well on in and the dummy well on hold add
+nothing there. The bench tracking_wells (benches/tracking_wells.sp) stands in for
+them. It is the tracking deck with one kit junction per well, ddnwpsub (the n-well
+to substrate diode of the kit's isolation box, n-well to vss), given the drawn area
+as ab and the drawn perimeter as pb. `make core-wells`, which `make all` reaches,
+runs layout/wells.py on build/gds/bosc_core.gds. The script traces every n-well
+through its tie, contacts and metal to a labelled port, skips the wells on vddq,
+and writes the subcircuit bosc_core_wells to build/gds/bosc_core_wells.spice, which
+the deck includes. A well on a net without a label stops it.
+
+==========  ============  ==========  ===================  ===================
+Well        Net           Area (um2)  Perimeter (um)       At 0 V and 1.20 V
+==========  ============  ==========  ===================  ===================
+switch      in_a, in_b    77.11       40.60                30.2 fF, 21.1 fF
+dummy       hold_a,       23.57       24.32                18.7 fF, 13.3 fF
+            hold_b
+==========  ============  ==========  ===================  ===================
+
+The capacitances are from a one-off ngspice run of the kit's device at tt. They
+include the device's fixed corner term of about 5.6 fF at zero bias.
+
+From `signoff sim signoff/bosc.toml tracking_wells --corner CORNER` and, for the
+column without the wells, `signoff sim signoff/bosc.toml tracking --corner CORNER`,
+one corner at a time on the extracted core:
+
+==========  ===================  ===================
+Corner      bw_ghz, with wells   bw_ghz, without
+==========  ===================  ===================
+tt          1.442                1.547
+slow_cold   1.205                1.287
+fast_hot    1.588                1.709
+==========  ===================  ===================
+
+The row tracking_wells holds the figure with the wells to at least 1 GHz at every
+corner.
 
 The ring wiring slows the VCO. The resolution bench, run with bosc_core given its
 layout in a copy of signoff/bosc.toml (`signoff sim signoff/bosc.toml resolution
@@ -202,8 +231,8 @@ netlist that `signoff extract signoff/bosc_core.toml bosc_core` writes.
 Open items
 ----------
 
-The n-well junctions are missing from the extracted netlist, as above, so the
-extracted tracking bandwidth reads high.
+The n-well junctions are missing from the extracted netlist, as above, so every
+bench on the extracted core other than tracking_wells runs without them.
 
 The hold-to-in coupling of 3.1 fF adds to the rail feedthrough in hold.
 

@@ -18,7 +18,8 @@ Every polynomial is taken about v0 = 1.20 V.
 Term            Equation
 =============== ==================================================================
 sampler         held = v + p0 + (g - 1)(v - v0) + c (v - v0)^2, with
-                v = rail(t_s + aperture) and t_s the 50 % falling crossing of samp
+                v = rail(t_s + aperture) and t_s the 50 % falling crossing of samp,
+                the aperture as the sampler bench defines it
 feedthrough     the held level moves by ft x (mean of the rail over the count
                 window - rail(t_s + aperture))
 VCO             f = f0 + K1 (u - v0) + K2 (u - v0)^2 + K3 (u - v0)^3 + K4 (u - v0)^4,
@@ -79,7 +80,7 @@ Entry points
 Block runs
 ----------
 
-Every run is bosc_afe on the mux's rail path from a 5 ohm source, with both
+Every run apart from the sampler run is bosc_afe on the mux's rail path from a 5 ohm source, with both
 samplers on one clock and a 20 ps time step. A level is sampled on a 100 ps edge
 of samp, read 35 to 60 ns later (longer after larger steps) and its frequency is
 the mean over the whole periods in a 25 ns window of each down-shifted output.
@@ -89,9 +90,9 @@ window.
 ========= =================================== ========================================
 Run       Circuit and levels                  Gives
 ========= =================================== ========================================
-sampler   rings stopped (rst_n low), 100 ps   still gain, feedthrough (a 100 mV fall
-          time step; 1.09, 1.29 and 1.19 V    in hold) and aperture (a 40 mV/ns ramp
-          still, then a ramp at 140 ns        through 1.19 V at samp's edge)
+sampler   the sampler bench's deck as it      aperture and feedthrough, each the
+          stands, on the corner's cells;      mean of the two channels' figures
+          rings running                       that the deck prints
 vco       rings running, code 16, half low;   per channel p0, g and c (held level
           1.07 to 1.31 V in 40 mV steps,      against the input) and f0 to K4
           then 1.33 V                         (frequency against the held level)
@@ -109,8 +110,13 @@ no checked level is fitted. The sampler's gain here is the held step over the
 input step with the rail still after sampling, which carries the pedestal's
 change with the level. The sampler bench reads its gain with the rail returned to
 1.20 V, which leaves out the feedthrough, so its figure is lower by about the
-feedthrough. The aperture run refers the ramp's reading to time with the still
-gain less the feedthrough, for the same reason.
+feedthrough.
+
+The aperture has one definition, the effective sampling instant of a 40 mV/ns ramp
+with the feedthrough as its own term (Sampler gain and aperture), and one figure,
+sampler.aperture_ps, held by the row aperture. The model's aperture_s is that
+figure's definition and ramp at the same corner, because the sampler run is the
+sampler bench's own deck, so the model bench prints no aperture.
 
 error_counts is the largest magnitude of (f_model - f_transistor) x 1 us over
 both channels and the 13 levels, unquantised, because two counts with
@@ -132,7 +138,6 @@ error_counts             0.544     0.303     0.400
 sampler_gain             1.011     1.027     0.995
 pedestal_a_mv (1.20 V)   -41.1     -27.5     -63.7
 pedestal_curvature_per_v -0.083    -0.113    -0.051
-aperture_ps              259       224       312
 feedthrough_pct          9.70      9.36      10.29
 f0_a_mhz (held 1.20 V)   337.3     385.7     267.6
 kvco_mhz_per_v (K1)      723       537       849
@@ -153,7 +158,14 @@ differ between the channels (K4 6600 and 7929 MHz/V^4 at tt) while K1 and K2
 agree within 2 %. Only their sum over the rail is checked.
 
 Each corner took 379 to 405 s of ngspice CPU time on one core (ngspice_cpu_s),
-with the three corners run side by side. The rows model_agreement (at most
+with the three corners run side by side.
+
+The table comes from the model's earlier sampler run, with the rings stopped and
+the feedthrough from a 100 mV fall in hold. With the sampler bench's deck in its
+place, `signoff sim signoff/bosc.toml model --corner tt` gave feedthrough_pct 9.49
+and an internal aperture of 261.9 ps, the sampler bench's aperture_ps at tt. Every
+other figure at tt matched the table to its digits, error_counts included (0.544),
+and the run took 506 s of ngspice CPU time. slow_cold and fast_hot were not rerun. The rows model_agreement (at most
 1 count) and model_trim_step (2.0 to 3.0 mV) are met at every corner.
 
 Count check
