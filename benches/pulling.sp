@@ -1,5 +1,6 @@
 pulling between the two rings, channel b moved against channel a near 1.20 V
 .csparam vq={vddq}
+.csparam vd={vdd}
 
 * nine input pairs, one every 70 ns after the first
 * both at 1.195 V; b against a at -5, -2.5, -1.25, 0, +1.25, +2.5 and +5 mV; both at 1.205 V
@@ -57,12 +58,13 @@ xwvcob vco_b 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save osc_a osc_b
+* osc swings to the buffer's own supply, so the down-shifted output is timed
+save vco_a vco_b
 
 * The step is fixed at 10 ps. Under step control, or at 20 ps, the shared time points
 * alone pull the two rings into lock within about 50 ns.
 tran 10p 670n 0 10p
-let mid = vq/2
+let mid = vd/2
 
 * windows of 28 ns, the first 77 ns after the rings start, the others 39 ns after each step
 * Negative values are bracketed because compose reads "1.25 -1.25" as a difference.
@@ -82,18 +84,18 @@ while point < 9
     let second = 0
     let last = 0
     let periods = 0
-    meas tran first when v(osc_$channel)=$&mid rise=1 td=$&start
-    meas tran second when v(osc_$channel)=$&mid rise=2 td=$&start
+    meas tran first when v(vco_$channel)=$&mid rise=1 td=$&start
+    meas tran second when v(vco_$channel)=$&mid rise=2 td=$&start
     if second > first
       let periods = floor((stop - first)/(second - first))
       let count = periods + 1
-      meas tran last when v(osc_$channel)=$&mid rise=$&count td=$&start
+      meas tran last when v(vco_$channel)=$&mid rise=$&count td=$&start
     end
     if last > second
       let freq[slot] = periods/(last - first)
     else
       let failed = failed + 1
-      echo "no periods of osc_$channel, point $&point"
+      echo "no periods of vco_$channel, point $&point"
     end
     let slot = slot + 1
   end

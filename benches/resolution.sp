@@ -1,5 +1,6 @@
 resolution of channel a across the rail, seven held levels
 .csparam vq={vddq}
+.csparam vd={vdd}
 
 * rail steps 40 mv every 150 ns, each during track
 vsrc src 0 pwl(0 1.08 150n 1.08 151n 1.12 300n 1.12 301n 1.16 450n 1.16 451n 1.20
@@ -53,10 +54,11 @@ xwvcob vco_b 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save osc_a vq#branch
+* osc swings to the buffer's own supply, so the down-shifted output is timed
+save vco_a vq#branch
 tran 20p 1050n
 
-let half = vq/2
+let half = vd/2
 let freq = vector(7)
 let failed = 0
 let step = 0
@@ -65,19 +67,19 @@ while step < 7
   let first = 0
   let second = 0
   let last = 0
-  meas tran first when v(osc_a)=$&half rise=1 td=$&start
-  meas tran second when v(osc_a)=$&half rise=2 td=$&start
+  meas tran first when v(vco_a)=$&half rise=1 td=$&start
+  meas tran second when v(vco_a)=$&half rise=2 td=$&start
   if second > first
     let periods = floor((step*150n + 147n - first)/(second - first))
     if periods > 1
-      meas tran last when v(osc_a)=$&half rise=$&periods td=$&start
+      meas tran last when v(vco_a)=$&half rise=$&periods td=$&start
     end
   end
   if last > second
     let freq[step] = (periods - 1)/(last - first)/1e6
   else
     let failed = failed + 1
-    echo "no periods of osc_a in hold, step $&step"
+    echo "no periods of vco_a in hold, step $&step"
   end
   let step = step + 1
 end

@@ -1,10 +1,11 @@
 import math
 import os
+import sys
 
 import pya
 
 # device sizes as in cells/bosc_sampler.spice and cells/bosc_vco.spice: (type, w, l, ng) in um,
-# the rppd as (w, l)
+# the rppd and the cap_cmim as (w, l)
 SAMPLER = {
     "xp1": ("p", 2, 0.5, 1),
     "xn1": ("n", 32, 0.6, 4),
@@ -21,17 +22,21 @@ VCO = {
     "xf2": ("p", 4.3, 4, 1),
     "xf3": ("p", 4.3, 4, 1),
     "xpd": ("p", 8, 2, 1),
-    "xpm": ("p", 16, 2, 2),
-    "xnd": ("n", 8, 2, 2),
-    "xps": ("p", 8, 2, 1),  # xps1 to xps5
-    "xpi": ("p", 1, 0.5, 1),  # xpi1 to xpi5
-    "xni": ("n", 0.5, 0.6, 1),  # xni1 to xni5
-    "xns": ("n", 4, 2, 1),  # xns1 to xns5
+    "xph1": ("p", 8, 2, 1),
+    "xph2": ("p", 8, 2, 1),
+    "xph3": ("p", 8, 2, 1),
+    "xph4": ("p", 8, 2, 1),
+    "xph5": ("p", 8, 2, 1),
+    "xpi": ("p", 8, 0.6, 1),  # xpi1 to xpi5
+    "xni": ("n", 4, 0.6, 1),  # xni1 to xni5
     "xrp": ("p", 1, 0.5, 1),
     "xrn": ("n", 0.5, 0.6, 1),
     "xstop": ("n", 1, 0.6, 1),
-    "xpb": ("p", 1, 0.5, 1),
-    "xnb": ("n", 0.5, 0.6, 1),
+    "xpbh1": ("p", 8, 2, 1),
+    "xpbh2": ("p", 8, 2, 1),
+    "xdb": (20, 20),
+    "xpb": ("p", 2, 0.5, 1),
+    "xnb": ("n", 3, 0.6, 1),
     "xpo": ("p", 4, 0.5, 2),
     "xno": ("n", 2, 0.6, 1),
 }
@@ -52,6 +57,12 @@ METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 CUTS = ["v1", "v2", "v3", "v4", "tv1"]
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 pin = {name: layout.layer(LAYERS[name][0], 2) for name in METALS}
+
+
+def fail(text):
+    # klayout -r exits 0 on a SystemExit with a message, so the code is given explicitly
+    print(text, file=sys.stderr)
+    sys.exit(1)
 
 
 def snap(value):
@@ -203,7 +214,7 @@ def sampler():
     trunk_dgate = trunk_gate + 0.56
     dm = Mos(cell, SAMPLER["xdm"], trunk_dgate - 0.34 - SAMPLER["xdm"][2] / 2, sw.y)
     if dm.x - 0.62 < sw.right + 0.62 + 1.8:
-        raise SystemExit("sampler: dummy well too close to the switch well")
+        fail("sampler: dummy well too close to the switch well")
     tap(cell, "n", dm.x, dm.top + 0.6, dm.right, dm.top + 1.0)
     for index in range(dm.ng + 1):
         dm.extend(index, dm.top + 0.6)
@@ -268,26 +279,25 @@ def sampler():
     return cell, ports, right
 
 
-COLUMN = 4.2
+COLUMN = 2.6
 GAP = 1.6
 TRACK_A, TRACK_B = -0.45, -1.1
 
 
-def ring():
-    """Run inverter, stop switch, five starved stages and the output buffer in one well and guard ring.
+def ring(clear):
+    """Run inverter, stop switch, five stages, output buffer and its supply in one well and guard ring.
 
-    Columns run from the run inverter (column 0, next to the core axis) to the output buffer.
-    Every inverter's pmos sits above the gap and its nmos below, drains on one metal1 strip
-    across the gap, where each stage's gate contact meets the previous output on metal2.
+    Columns run from the run inverter (column 0, next to the core axis) to the output buffer, with
+    the buffer's two supply devices beyond it. Every inverter's pmos sits above the gap and its nmos
+    below, drains on one metal1 strip across the gap, where each stage's gate contact meets the
+    previous output on metal2. The buffer's cap sits outside the guard ring, and the wires to the
+    array leave in metal3 beyond it, no nearer the axis than clear.
     """
     cell = layout.create_cell("ring")
-    starve_p, starve_n = VCO["xps"], VCO["xns"]
-    pitch_ps = starve_p[2] + 0.38
     columns = [("xrp", "xrn")] + [("xpi", "xni")] * 5 + [("xpb", "xnb"), ("xpo", "xno")]
     pmos, nmos, pads = [], [], []
     for column, (p_name, n_name) in enumerate(columns):
-        x0 = column * COLUMN
-        p = Mos(cell, VCO[p_name], x0 + pitch_ps, 0)
+        p = Mos(cell, VCO[p_name], column * COLUMN, 0)
         kind, w, l, ng = VCO[n_name]
         n = Mos(cell, VCO[n_name], p.x if column == 0 else p.x + p.pitch - (l + 0.38), -GAP - w / ng)
         pmos.append(p)
@@ -307,18 +317,14 @@ def ring():
         pads.append((x, y))
         box(cell, "m1", p.strip(out) - 0.08, n.top, p.strip(out) + 0.08, p.y)
 
-    # starving pairs above and below the stage inverters
-    ps_y = max(p.top for p in pmos[1:6]) + 0.6
-    starvers = []
-    for column in range(1, 6):
-        p, n = pmos[column], nmos[column]
-        sp = Mos(cell, starve_p, p.x - pitch_ps, ps_y)
-        sn = Mos(cell, starve_n, n.x - (starve_n[2] + 0.38), n.y - 0.6 - starve_n[1] / starve_n[3])
-        box(cell, "m1", p.strip(0) - 0.08, p.top, p.strip(0) + 0.08, sp.y)
-        box(cell, "m1", n.strip(0) - 0.08, sn.top, n.strip(0) + 0.08, n.y)
-        starvers.append((sp, sn))
-    ps_top = starvers[0][0].top
-    ns_y = starvers[0][1].y
+    # buffer supply devices beyond the output inverter
+    headers = []
+    x = pmos[-1].right + 0.8
+    for name in ("xpbh1", "xpbh2"):
+        headers.append(Mos(cell, VCO[name], x, 0))
+        x = headers[-1].right + 0.8
+    x_end = headers[-1].right
+    ps_top = max(device.top for device in pmos + headers)
 
     # stop switch under the run inverter: gate on run_b, drain to n1
     rp, rn = pmos[0], nmos[0]
@@ -329,9 +335,9 @@ def ring():
     stop_y = stop.y + stop.finger / 2
     stop.tap_via(1, stop_y, along="none")
     n1 = nmos[1].strip(1)
-    box(cell, "m1", n1 - 0.08, stop_y - 0.145, n1 + 0.08, nmos[1].y)
     via(cell, n1, stop_y, "m1", "m2", "none")
     wire(cell, "m2", stop.strip(1), stop_y, n1, stop_y)
+    ns_y = min(device.y for device in nmos + [stop])
 
     # ring and buffer wiring on the two tracks
     for column in range(1, 7):
@@ -342,56 +348,91 @@ def ring():
     via(cell, n5, TRACK_B, "m1", "m3")
     via(cell, pads[1][0], TRACK_B, "m2", "m3", "none")
     wire(cell, "m3", n5, TRACK_B, pads[1][0], TRACK_B)
-    x_end = max(p.right for p in pmos)
-    osc = nmos[7].strip(1)
-    via(cell, osc, TRACK_A, "m1", "m2", "none")
-    wire(cell, "m2", osc, TRACK_A, x_end + 6.0, TRACK_A)
 
-    # supplies: well tie on top, substrate guard ring around
-    tie_y = ps_top + 1.0
+    # well tie on top, substrate guard ring around
+    vpb_y = max(device.top for device in pmos[6:]) + 1.0
+    vp_y = ps_top + 0.6
+    tie_y = vp_y + 0.6
     tap(cell, "n", 0, tie_y, x_end, tie_y + 0.4)
     box(cell, "nwell", -0.62, pmos[0].y - 0.62, x_end + 0.62, tie_y + 1.02)
-    guard_bottom = ns_y - 1.4
+    guard_bottom = ns_y - 1.0
     guard_top = tie_y + 1.7
     tap(cell, "p", -1.64, guard_bottom, x_end + 1.7, guard_bottom + 0.4)
     tap(cell, "p", -1.64, guard_top, x_end + 1.7, guard_top + 0.4)
     tap(cell, "p", -1.64, guard_bottom + 0.4, -1.24, guard_top)
     tap(cell, "p", x_end + 1.3, guard_bottom + 0.4, x_end + 1.7, guard_top)
     box(cell, "psd", pmos[0].x - 0.18, pmos[0].y - 0.4, x_end + 0.18, ps_top + 0.4)
-    sources_up = [(rp, 1)] + [(sp, 0) for sp, sn in starvers] + [(pmos[6], 0), (pmos[7], 0), (pmos[7], 2)]
-    for device, index in sources_up:
+    for device, index in [(rp, 1)] + [(header, 0) for header in headers]:
         device.extend(index, tie_y)
-    sources_down = [(rn, 1), (stop, 0)] + [(sn, 0) for sp, sn in starvers] + [(nmos[6], 0), (nmos[7], 0)]
+    sources_down = [(rn, 1), (stop, 0)] + [(device, 0) for device in nmos[1:]]
     for device, index in sources_down:
         device.extend(index, guard_bottom + 0.4)
+
+    # buffer cap beside the guard ring, its bottom plate on the vss rail
+    width, length = VCO["xdb"]
+    cap_x = x_end + 2.9
+    cap_y = guard_bottom - 1.4 + 0.6
+    cap = layout.create_cell("cmim", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u"})
+    cell.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(snap(cap_x), snap(cap_y))))
+    plate_right = snap(cap_x) + width + 0.6
+
+    # wires to the array beyond the cap
+    outer = max(plate_right + 1.0, clear)
+    vp_x, itrim_x, vddq_x, vss_x = outer, outer + 0.6, outer + 1.6, outer + 3.0
+
+    # supply rails
     vddq_y, vss_y = tie_y + 0.2, guard_bottom + 0.2
-    wire(cell, "m2", 0, vddq_y, x_end + 4.1, vddq_y)
-    wire(cell, "m2", -1.64, vss_y, x_end + 5.5, vss_y)
+    wire(cell, "m2", 0, vddq_y, vddq_x + 0.5, vddq_y)
+    wire(cell, "m2", -1.64, vss_y, vss_x + 0.5, vss_y)
     x = 0.5
     while x < x_end:
         via(cell, x, vddq_y, "m1", "m2", "x")
         via(cell, x, vss_y, "m1", "m2", "x")
         x += 4.0
+    x = cap_x + 2.0
+    while x < plate_right - 1.0:
+        via(cell, x, vss_y, "m2", "m5")
+        x += 4.0
 
-    # bias buses: itrim over the pmos starvers, nb under the nmos starvers and out past the guard ring
-    itrim_y = ps_top + 0.36
-    nb_y = ns_y - 0.36
-    for sp, sn in starvers:
-        via(cell, *sp.gate_bar("top"), "m1", "m2", "x")
-        via(cell, *sn.gate_bar("bottom"), "m1", "m2", "x")
-    wire(cell, "m2", 0, itrim_y, x_end, itrim_y)
-    wire(cell, "m2", starvers[0][1].gate(0)[0], nb_y, x_end + 2.6, nb_y)
-    via(cell, x_end + 2.6, nb_y, "m2", "m3", "none")
-    wire(cell, "m3", x_end + 2.6, nb_y, x_end + 2.6, guard_top + 1.0)
+    # vp: ring pmos sources
+    for device in pmos[1:6]:
+        device.extend(0, vp_y)
+        via(cell, device.strip(0), vp_y, "m1", "m2", "x")
+    wire(cell, "m2", pmos[1].strip(0), vp_y, vp_x, vp_y)
+    via(cell, vp_x, vp_y, "m2", "m3", "none")
 
-    # run from below
+    # vpb: buffer pmos sources, supply drains and the cap's top plate
+    for device, index in [(pmos[6], 0), (pmos[7], 0), (pmos[7], 2)]:
+        device.extend(index, vpb_y)
+        via(cell, device.strip(index), vpb_y, "m1", "m2", "none")
+    for header in headers:
+        header.tap_via(1, vpb_y, along="none")
+    top_plate = x_end + 0.9
+    wire(cell, "m2", pmos[6].strip(0), vpb_y, top_plate, vpb_y)
+    via(cell, top_plate, vpb_y, "m2", "tm1")
+    box(cell, "tm1", top_plate - 0.82, vpb_y - 0.82, cap_x + 1.0, vpb_y + 0.82)
+
+    # itrim: supply device gates below them, out under the cap
+    gates = [header.gate_bar("bottom") for header in headers]
+    for x, y in gates:
+        via(cell, x, y, "m1", "m2", "x")
+    itrim_y = gates[0][1]
+    wire(cell, "m2", gates[0][0], itrim_y, itrim_x, itrim_y)
+    via(cell, itrim_x, itrim_y, "m2", "m3", "none")
+
+    # run from below, osc down to the same level
     run = pads[0]
     via(cell, run[0], run[1], "m2", "m3", "none")
     wire(cell, "m3", run[0], run[1], run[0], guard_bottom - 1.0)
+    osc = nmos[7].strip(1)
+    via(cell, osc, TRACK_A, "m1", "m3")
+    wire(cell, "m3", osc, TRACK_A, osc, guard_bottom - 1.0)
+    via(cell, osc, guard_bottom - 1.0, "m2", "m3", "x")
 
-    ports = {"itrim": itrim_y, "nb": (x_end + 2.6, guard_top + 1.0), "osc": (x_end + 6.0, TRACK_A),
-             "run": (run[0], guard_bottom - 1.0), "vddq": (x_end + 3.6, vddq_y), "vss": (x_end + 5.0, vss_y),
-             "top": guard_top + 0.4, "bottom": guard_bottom, "inner": -1.64}
+    ports = {"itrim": (itrim_x, itrim_y), "vp": (vp_x, vp_y), "osc": (osc, guard_bottom - 1.0),
+             "run": (run[0], guard_bottom - 1.0), "vddq": (vddq_x, vddq_y), "vss": (vss_x, vss_y),
+             "top": max(guard_top + 0.4, snap(cap_y) + length + 0.6), "bottom": guard_bottom,
+             "inner": -1.64}
     return cell, ports
 
 
@@ -403,7 +444,7 @@ def half(names):
     """One of the two equal halves that a device, or a set of parallel devices, is drawn as."""
     kind, w, l, ng = VCO[names[0]]
     if any(VCO[name][0] != kind or VCO[name][2] != l for name in names):
-        raise SystemExit(f"layout: {names} can't be merged into one device")
+        fail(f"layout: {names} can't be merged into one device")
     width = round(sum(VCO[name][1] for name in names) / 2, 3)
     return kind, width, l, math.ceil(width / UNIT_FINGER - 1e-9)
 
@@ -422,15 +463,16 @@ def place_row(top, outward, parts, row_top):
 
 
 def matching(top, y0):
-    """V-to-I, rppd, pmos diode, mirror and fixed-current units of both channels in common centroid.
+    """V-to-I, rppd, pmos diode, header and fixed-current units of both channels in common centroid.
 
     Every device is split into two halves mirrored about the core axis, so both channels share one
     centroid; A and B alternate, and dummies close each row. y0 is the top of the pmos well tie.
     """
-    parts = {"f": half(["xf1", "xf2", "xf3"]), "d": half(["xpd"]), "m": half(["xpm"]),
-             "v": half(["xvi"]), "n": half(["xnd"])}
+    parts = {"f": half(["xf1", "xf2", "xf3"]), "d": half(["xpd"]), "h": half(["xph1"]), "v": half(["xvi"])}
+    if any(VCO[f"xph{k}"] != VCO["xph1"] for k in range(2, 6)):
+        fail("layout: the headers xph1 to xph5 differ in size")
     gate_buses = {"itrim_a": 0, "vbp": 1, "itrim_b": 2}
-    drain_buses = {"itrim_a": 0, "nb_a": 1, "vss": 2, "nb_b": 3, "itrim_b": 4}
+    drain_buses = {"itrim_a": 0, "vp_a": 1, "vss": 2, "vp_b": 3, "itrim_b": 4}
     low_buses = {"src_a": 0, "vctl_a": 1, "vss": 2, "vctl_b": 3, "src_b": 4}
     ends = {}
 
@@ -454,8 +496,10 @@ def matching(top, y0):
     tie = (y0 - 0.4, y0)
     gate_y = {net: y0 - 1.9 + 0.5 * k for net, k in gate_buses.items()}
     p_top = y0 - 2.5
-    p_units, p_half = place_row(top, [("m", "b"), ("m", "a"), ("d", "b"), ("d", "a"), ("f", "b"), ("f", "a"),
-                                      ("d", None)], parts, p_top)
+    # each header drawn as two halves like the rest, so both channels keep five separate pairs
+    p_units, p_half = place_row(top, [("h", "b"), ("h", "a"), ("h", "b"), ("h", "a"), ("d", "b"), ("d", "a"),
+                                      ("h", "b"), ("h", "a"), ("h", "b"), ("h", "a"), ("h", "b"), ("h", "a"),
+                                      ("f", "b"), ("f", "a"), ("d", None)], parts, p_top)
     p_bottom = min(device.y for key, side, device in p_units)
     drain_y = {net: p_bottom - 0.6 - 0.5 * k for net, k in drain_buses.items()}
     for key, side, device in p_units:
@@ -466,7 +510,7 @@ def matching(top, y0):
             box(top, "m1", pad[0] - 0.145, pad[1], pad[0] + 0.145, tie[0])
             continue
         stub(*pad, gate_y["vbp" if key == "f" else f"itrim_{side}"], "vbp" if key == "f" else f"itrim_{side}")
-        drain = f"nb_{side}" if key == "m" else f"itrim_{side}"
+        drain = f"vp_{side}" if key == "h" else f"itrim_{side}"
         strips(device, 1, drain_y[drain], drain)
     tap(top, "n", -p_half, tie[0], p_half, tie[1])
     box(top, "nwell", -p_half - 0.62, p_bottom - 0.62, p_half + 0.62, tie[1] + 0.62)
@@ -474,7 +518,7 @@ def matching(top, y0):
 
     # nmos row: drains up to the buses between the rows, sources and V-to-I gates down
     n_top = p_bottom - 0.6 - 2.0 - 0.6
-    n_units, n_half = place_row(top, [("n", "b"), ("n", "a"), ("v", "b"), ("v", "a"), ("v", None)], parts, n_top)
+    n_units, n_half = place_row(top, [("v", "b"), ("v", "a"), ("v", None)], parts, n_top)
     n_bottom = min(device.y for key, side, device in n_units)
     low_y = {net: n_bottom - 0.96 - 0.5 * k for net, k in low_buses.items()}
     for key, side, device in n_units:
@@ -484,14 +528,9 @@ def matching(top, y0):
             strips(device, 0, low_y["vss"], "vss")
             strips(device, 1, low_y["vss"], "vss")
             continue
-        if key == "v":
-            stub(*device.gate_bar("bottom"), low_y[f"vctl_{side}"], f"vctl_{side}")
-            strips(device, 1, drain_y[f"itrim_{side}"], f"itrim_{side}")
-            strips(device, 0, low_y[f"src_{side}"], f"src_{side}")
-        else:
-            stub(*device.gate_bar("top"), drain_y[f"nb_{side}"], f"nb_{side}")
-            strips(device, 1, drain_y[f"nb_{side}"], f"nb_{side}")
-            strips(device, 0, low_y["vss"], "vss")
+        stub(*device.gate_bar("bottom"), low_y[f"vctl_{side}"], f"vctl_{side}")
+        strips(device, 1, drain_y[f"itrim_{side}"], f"itrim_{side}")
+        strips(device, 0, low_y[f"src_{side}"], f"src_{side}")
     for sign in (-1, 1):
         x = sign * (n_half + 0.8)
         tap(top, "p", x - 0.2, n_bottom, x + 0.2, n_top)
@@ -550,8 +589,9 @@ def matching(top, y0):
     # buses over their own reach
     for (net, y), (x1, x2) in ends.items():
         wire(top, "m2", x1, y, x2, y)
+    reach_x = max(max(abs(x1), abs(x2)) for x1, x2 in ends.values())
     return {"gate": gate_y, "drain": drain_y, "low": low_y, "tie": (tie[0] + tie[1]) / 2,
-            "half": max(p_half, n_half, column["vss_right"]), "bottom": r_bottom - 1.0, "ends": ends}
+            "reach": reach_x, "bottom": r_bottom - 1.0, "ends": ends}
 
 
 def build():
@@ -581,8 +621,10 @@ def build():
         label(top, "m2", -offset + ports[port][0], ports[port][1], port)
 
     array = matching(top, -3.6)
-    cell, ring_ports = ring()
-    shift = snap(1.5 - ring_ports["inner"])
+    shift = snap(1.5 + 1.64)
+    cell, ring_ports = ring(array["reach"] + 0.8 - shift)
+    if shift != snap(1.5 - ring_ports["inner"]):
+        fail("layout: ring guard moved")
     y = snap(array["bottom"] - 1.0 - ring_ports["top"])
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M90, -shift, y)))
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(shift, y)))
@@ -594,17 +636,16 @@ def build():
         x, yy = ring_ports["osc"]
         label(top, "m2", at(x), y + yy, f"osc_{side}")
 
-        # itrim from the ring's bus up to the pmos gate and drain buses
-        x = sign * (array["half"] + 1.6)
-        via(top, x, y + ring_ports["itrim"], "m2", "m3", "none")
-        wire(top, "m3", x, y + ring_ports["itrim"], x, array["gate"][f"itrim_{side}"])
+        # itrim from beyond the ring's cap up to the pmos gate and drain buses, clear of every bus end
+        x, yy = ring_ports["itrim"]
+        wire(top, "m3", at(x), y + yy, at(x), array["gate"][f"itrim_{side}"])
         for bus in (array["gate"][f"itrim_{side}"], array["drain"][f"itrim_{side}"]):
-            via(top, x, bus, "m2", "m3", "none")
-            wire(top, "m2", x, bus, 0, bus)
+            via(top, at(x), bus, "m2", "m3", "none")
+            wire(top, "m2", at(x), bus, 0, bus)
 
-        # nb on the outer side of the ring
-        x, yy = ring_ports["nb"]
-        bus = array["drain"][f"nb_{side}"]
+        # vp the same way to the header drain bus
+        x, yy = ring_ports["vp"]
+        bus = array["drain"][f"vp_{side}"]
         wire(top, "m3", at(x), y + yy, at(x), bus)
         via(top, at(x), bus, "m2", "m3", "none")
         wire(top, "m2", at(x), bus, 0, bus)

@@ -88,6 +88,22 @@ A sample costs about 635 ns of transient in six runs, near 35000 time points at 
 20 ps step that the frequencies need (a 50 ps step moved the input-referred offset
 by 7 %).
 
+Two cheaper settings were run on the extracted core at tt, on samples 1 and 2 of the
+sign-off seeds (`signoff sim signoff/bosc.toml offset --corner tt --samples 2 -j 1`),
+against 185 s for sample 1 as the bench stands. Neither is kept.
+
+================== ============ =========================================================
+Setting            Sample 1     Figures against the bench as it stands
+================== ============ =========================================================
+50 ps step         178 s        sample 1 offset_mv 0.90 against 0.40, kvco_mhz_per_v 792
+                                against 718; sample 2 4.46 against 3.78 mV
+20 ns window of    156 s        sample 2 offset_mv 5.14 against 3.78 and residual_mv 0.00
+two periods                     against 1.21, at the same code 18
+================== ============ =========================================================
+
+The offset moves by more than a tenth of the row's 5 mV in both, so the window and
+the step stay, and a sample keeps its cost of about 3 minutes.
+
 Failures
 --------
 
