@@ -471,8 +471,8 @@ def matching(top, y0):
     parts = {"f": half(["xf1", "xf2", "xf3"]), "d": half(["xpd"]), "h": half(["xph1"]), "v": half(["xvi"])}
     if any(VCO[f"xph{k}"] != VCO["xph1"] for k in range(2, 6)):
         fail("layout: the headers xph1 to xph5 differ in size")
-    gate_buses = {"itrim_a": 0, "vbp": 1, "itrim_b": 2}
-    drain_buses = {"itrim_a": 0, "vp_a": 1, "vss": 2, "vp_b": 3, "itrim_b": 4}
+    upper_buses = {"vp_a": 0, "itrim_a": 1, "vbp": 2}
+    lower_buses = {"vp_b": 0, "itrim_b": 1, "vss": 2, "itrim_a": 3}
     low_buses = {"src_a": 0, "vctl_a": 1, "vss": 2, "vctl_b": 3, "src_b": 4}
     ends = {}
 
@@ -492,26 +492,31 @@ def matching(top, y0):
                 via(top, device.strip(index), y, "m1", "m2", "none")
                 reach(net, device.strip(index), y)
 
-    # pmos row: sources up to the well tie, gates up to their buses, drains down
+    # pmos row: sources up to the well tie; channel A's gates and drains go up to the buses over
+    # the row and channel B's down to those under it, so no wire of one channel's vp crosses the
+    # other's. Only the vbp stubs, all on top, cross vp_a.
     tie = (y0 - 0.4, y0)
-    gate_y = {net: y0 - 1.9 + 0.5 * k for net, k in gate_buses.items()}
+    upper_y = {net: y0 - 1.9 + 0.5 * k for net, k in upper_buses.items()}
     p_top = y0 - 2.5
-    # each header drawn as two halves like the rest, so both channels keep five separate pairs
     p_units, p_half = place_row(top, [("h", "b"), ("h", "a"), ("h", "b"), ("h", "a"), ("d", "b"), ("d", "a"),
                                       ("h", "b"), ("h", "a"), ("h", "b"), ("h", "a"), ("h", "b"), ("h", "a"),
                                       ("f", "b"), ("f", "a"), ("d", None)], parts, p_top)
     p_bottom = min(device.y for key, side, device in p_units)
-    drain_y = {net: p_bottom - 0.6 - 0.5 * k for net, k in drain_buses.items()}
+    lower_y = {net: p_bottom - 0.6 - 0.5 * k for net, k in lower_buses.items()}
     for key, side, device in p_units:
         strips(device, 0, tie[0])
-        pad = device.gate_bar("top")
         if side is None:
+            pad = device.gate_bar("top")
             strips(device, 1, tie[0])
             box(top, "m1", pad[0] - 0.145, pad[1], pad[0] + 0.145, tie[0])
             continue
-        stub(*pad, gate_y["vbp" if key == "f" else f"itrim_{side}"], "vbp" if key == "f" else f"itrim_{side}")
+        buses = upper_y if side == "a" else lower_y
         drain = f"vp_{side}" if key == "h" else f"itrim_{side}"
-        strips(device, 1, drain_y[drain], drain)
+        strips(device, 1, buses[drain], drain)
+        if key == "f":
+            stub(*device.gate_bar("top"), upper_y["vbp"], "vbp")
+        else:
+            stub(*device.gate_bar("top" if side == "a" else "bottom"), buses[f"itrim_{side}"], f"itrim_{side}")
     tap(top, "n", -p_half, tie[0], p_half, tie[1])
     box(top, "nwell", -p_half - 0.62, p_bottom - 0.62, p_half + 0.62, tie[1] + 0.62)
     box(top, "psd", -p_half - 0.18, p_bottom - 0.4, p_half + 0.18, p_top + 0.4)
@@ -529,7 +534,7 @@ def matching(top, y0):
             strips(device, 1, low_y["vss"], "vss")
             continue
         stub(*device.gate_bar("bottom"), low_y[f"vctl_{side}"], f"vctl_{side}")
-        strips(device, 1, drain_y[f"itrim_{side}"], f"itrim_{side}")
+        strips(device, 1, lower_y[f"itrim_{side}"], f"itrim_{side}")
         strips(device, 0, low_y[f"src_{side}"], f"src_{side}")
     for sign in (-1, 1):
         x = sign * (n_half + 0.8)
@@ -590,7 +595,7 @@ def matching(top, y0):
     for (net, y), (x1, x2) in ends.items():
         wire(top, "m2", x1, y, x2, y)
     reach_x = max(max(abs(x1), abs(x2)) for x1, x2 in ends.values())
-    return {"gate": gate_y, "drain": drain_y, "low": low_y, "tie": (tie[0] + tie[1]) / 2,
+    return {"upper": upper_y, "lower": lower_y, "low": low_y, "tie": (tie[0] + tie[1]) / 2,
             "reach": reach_x, "bottom": r_bottom - 1.0, "ends": ends}
 
 
@@ -638,14 +643,15 @@ def build():
 
         # itrim from beyond the ring's cap up to the pmos gate and drain buses, clear of every bus end
         x, yy = ring_ports["itrim"]
-        wire(top, "m3", at(x), y + yy, at(x), array["gate"][f"itrim_{side}"])
-        for bus in (array["gate"][f"itrim_{side}"], array["drain"][f"itrim_{side}"]):
+        buses = [array[level][f"itrim_{side}"] for level in ("lower", "upper") if f"itrim_{side}" in array[level]]
+        wire(top, "m3", at(x), y + yy, at(x), buses[-1])
+        for bus in buses:
             via(top, at(x), bus, "m2", "m3", "none")
             wire(top, "m2", at(x), bus, 0, bus)
 
         # vp the same way to the header drain bus
         x, yy = ring_ports["vp"]
-        bus = array["drain"][f"vp_{side}"]
+        bus = array["upper" if side == "a" else "lower"][f"vp_{side}"]
         wire(top, "m3", at(x), y + yy, at(x), bus)
         via(top, at(x), bus, "m2", "m3", "none")
         wire(top, "m2", at(x), bus, 0, bus)
@@ -661,7 +667,7 @@ def build():
                 for step in range(4):
                     via(top, sign * (4.0 + 5.0 * step), array["tie"], "m1", "m2", "x")
             else:
-                feeds[array["drain"]["vss"]] = 0
+                feeds[array["lower"]["vss"]] = 0
                 feeds[array["low"]["vss"]] = 0
             for feed, end in feeds.items():
                 via(top, at(x), feed, "m2", "m3", "none")
@@ -685,9 +691,9 @@ def build():
         step += 3.0
 
     # bias ports
-    low, drain, gate = array["low"], array["drain"], array["gate"]
+    low, lower, upper = array["low"], array["lower"], array["upper"]
     for net, y_bus, sign in (("vctl_a", low["vctl_a"], -1), ("vctl_b", low["vctl_b"], 1),
-                             ("itrim_b", drain["itrim_b"], 1), ("vbp", gate["vbp"], -1)):
+                             ("itrim_b", lower["itrim_b"], 1), ("vbp", upper["vbp"], -1)):
         x1, x2 = array["ends"][(net, y_bus)]
         label(top, "m2", x1 if sign < 0 else x2, y_bus, net)
     bounds = top.dbbox()

@@ -1,6 +1,8 @@
 import sys
 
 RING_NODES = ["n1", "n2", "n3", "n4", "n5", "buf"]
+# ring and buffer supplies, which a ring drawn before the shared supply does not have
+SUPPLY_NODES = ["vp", "vpb"]
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
 
 
@@ -48,7 +50,7 @@ def channel(net):
     return None
 
 
-def ring_table(capacitors):
+def ring_table(capacitors, nodes=RING_NODES):
     """(node, total wiring capacitance, capacitance to nets of the other channel) for both rings."""
     total, crossing = {}, {}
     for first, second, farads in capacitors:
@@ -58,7 +60,7 @@ def ring_table(capacitors):
                 crossing[net] = crossing.get(net, 0.0) + farads
     rows = []
     for side in "ab":
-        for node in RING_NODES:
+        for node in nodes:
             net = f"xv{side}_{node}"
             if net not in total:
                 raise NetlistError(f"ring node {net} has no capacitance in the netlist")
@@ -70,12 +72,24 @@ def worst(rows):
     return max(rows, key=lambda row: row[2])
 
 
+def supplies(capacitors):
+    """SUPPLY_NODES when the netlist has any of them, and then all of them must be there."""
+    nets = {net for first, second, _ in capacitors for net in (first, second)}
+    if any(f"xv{side}_{node}" in nets for side in "ab" for node in SUPPLY_NODES):
+        return SUPPLY_NODES
+    return []
+
+
 def main(path):
     try:
-        rows = ring_table(read_capacitors(path))
+        capacitors = read_capacitors(path)
+        extra = supplies(capacitors)
+        rows = ring_table(capacitors, RING_NODES + extra)
     except NetlistError as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 1
+    if not extra:
+        print(f"coupling: no {' or '.join(SUPPLY_NODES)} in {path}, ring nodes only")
     print(f"{'node':10s} {'wiring_ff':>10s} {'other_channel_ff':>17s}")
     for net, farads, crossing in rows:
         print(f"{net:10s} {farads * 1e15:10.3f} {crossing * 1e15:17.4f}")

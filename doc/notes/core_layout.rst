@@ -7,8 +7,8 @@ explicitly. `make layout` writes build/gds/bosc_core.gds, and
 `make layout-picture` draws doc/core_layout.png from it. All device sizes sit in
 two tables at the top of the script, named as in cells/bosc_sampler.spice and
 cells/bosc_vco.spice, and must be copied there whenever those cells change. LVS
-reports any size that differs. The cell measures 86.25 um by 101.68 um
-(8770 um2).
+reports any size that differs. The cell measures 117.01 um by 100.93 um
+(11810 um2). The header row of the matching array sets the width.
 
 .. image:: ../core_layout.png
 
@@ -33,45 +33,59 @@ n-well, 1.8 um from the switch well, with its well tie, source and drain all on
 hold. The two driver inverters sit under the switch and the dummy, with their pmos
 devices in a vddq well between the nmos devices.
 
-The matching array holds the V-to-I transistor, the rppd, the pmos diode, the
-fixed-current units, the starving mirror and the nmos diode of both channels.
+The matching array holds the V-to-I transistor, the rppd, the pmos diode xpd, the
+five ring supply headers xph1 to xph5 and the fixed-current units of both channels.
 Each of these is drawn as two equal halves placed mirror-symmetric about the axis,
 so both channels share one centroid, and A and B alternate along each row. A half
 is split into fingers of at most 6.5 um. LVS merges the halves back into the
 schematic's devices, and the three parallel fixed-current units of a channel are
-drawn as two halves of their summed width.
+drawn as two halves of their summed width. Every header is a pair of its own
+4u/2u halves, so each channel has ten header halves and two diode halves of the
+same size in one row. The ratio of the headers to xpd sets the channel's gain.
 
 ==========  ====================================================================
 Row         Order from the axis outwards, the same on both sides (D is a dummy)
 ==========  ====================================================================
-pmos        mb, ma, db, da, fb, fa, D
-nmos        nb, na, vb, va, D
+pmos        hb, ha, hb, ha, db, da, hb, ha, hb, ha, hb, ha, fb, fa, D
+nmos        vb, va, D
 rppd        35 um segments in rows, top to bottom: D, then A, B, B, A for every
             70 um of the resistor, then D
 ==========  ====================================================================
 
-Here f is a fixed-current half (gate vbp), d a pmos diode half (xpd), m a starving
-mirror half (xpm), v a V-to-I half and n an nmos diode half (xnd). Every terminal
-of a dummy is on its row's rail, so LVS drops it. The segments of one channel's
-rppd are in series, joined alternately at the left and right ends. Channel A is fed
-at the left end and channel B at the right. The buses between the rows run in
-Metal2, with vss between the A and the B buses under each row and vbp between the
-two itrim gate buses over the pmos row.
+Here h is a header half (xph1 to xph5), d a pmos diode half (xpd), f a
+fixed-current half (gate vbp) and v a V-to-I half. Every terminal of a dummy is on
+its row's rail, so LVS drops it. The segments of one channel's rppd are in series,
+joined alternately at the left and right ends. Channel A is fed at the left end
+and channel B at the right.
+
+The buses run in Metal2. Channel A's pmos gates and drains go up to the buses
+over the pmos row (vp_a, itrim_a and the vbp gate bus), and channel B's go down to
+those under it (vp_b and itrim_b, then vss and the itrim_a bus of A's V-to-I
+drains). The two vp buses are then on opposite sides of the row, and no wire of
+one channel's vp crosses a wire of the other channel. The fixed-current gates of
+both channels go up to vbp.
 
 Each ring is one cell in its own n-well and substrate guard ring, placed once and
 once mirrored, with a grounded shield (substrate tie, Metal1 to Metal3 at vss) on
-the axis between the two. The ring runs in eight columns 4.2 um apart: the run
+the axis between the two. The ring runs in eight columns 2.6 um apart: the run
 inverter with the stop switch under it next to the axis, the five stages, and the
-two output inverters at the outer edge. In every column the pmos sits above a
-1.6 um gap and the nmos below it, drains joined by one Metal1 strip across the
-gap, where the stage's gate contact meets the previous output on Metal2. The
-return from n5 to the first stage runs in Metal3. The starving pmos devices sit
-above the stages with itrim along their gates, the starving nmos devices below
-with nb along theirs. itrim leaves the ring upwards and nb at the outer edge, each
-in Metal3, to the array. Each ring has its own vddq and vss straps (Metal3, 1 um
-wide) at its outer edge, which also feed the array and the samplers. No wire of a
-ring runs beside or across a wire of the other channel. run, the one net that the
-two rings share, reaches both from below.
+two output inverters. The two buffer supply devices xpbh1 and xpbh2 follow at the
+outer edge, inside the same well. In every column the pmos sits above a 1.6 um gap
+and the nmos below it, drains joined by one Metal1 strip across the gap, where the
+stage's gate contact meets the previous output on Metal2. The return from n5 to
+the first stage runs in Metal3. The ring pmos sources join vp on a Metal2 bus over
+the stages, and the buffer pmos sources and the supply device drains join vpb on a
+Metal2 bus over the short buffer devices. The supply device gates take itrim on a
+Metal2 wire under them.
+
+The 20 um cap_cmim xdb of each channel sits beside its ring, outside the guard
+ring on the outer side. Its top plate meets vpb through a TopMetal1 link, and its
+bottom plate sits on the ring's vss rail, which runs under it. Beyond the cap
+itrim, vp and the ring's vddq and vss straps (Metal3, the straps 1 um wide) leave
+upwards, outside the reach of every bus of the array, so they cross none. The
+straps also feed the array and the samplers. No wire of a ring runs beside or
+across a wire of the other channel. run, the one net that the two rings share,
+reaches both from below, and osc leaves each ring downwards in Metal3.
 
 Ports
 -----
@@ -85,9 +99,9 @@ in_a, in_b      the bar over the switch's outer strips, top of each sampler
 samp_a, samp_b  the outer end of the sampler's samp wire
 hold_a, hold_b  the hold bar next to the capacitor's TopMetal1 link
 vctl_a, vctl_b  the outer ends of the V-to-I gate buses under the nmos row
-itrim_b         the right end of channel B's itrim bus between the rows
+itrim_b         the right end of channel B's itrim bus under the pmos row
 vbp             the left end of the fixed-current gate bus over the pmos row
-osc_a, osc_b    the output wire at each ring's outer edge
+osc_a, osc_b    the end of each ring's output wire, under its output inverter
 run             the wire between the two rings' run inputs, under the rings
 vddq, vss       the rails under channel A's sampler
 ==============  ============================================================
@@ -100,46 +114,55 @@ kit's DRC deck and an LVS match. `signoff extract signoff/bosc_core.toml
 bosc_core` writes the extracted netlist (capacitance only) to build/extracted/.
 `make core-parasitics` runs both and then layout/coupling.py, which prints each
 ring node's wiring capacitance and its capacitance to nets of the other channel.
+It lists vp and vpb as well wherever the netlist has them.
 
 From `make core-parasitics`, extracted layout:
 
 ===========  ============  ==========================
 Ring node    Wiring (fF)   To the other channel (fF)
 ===========  ============  ==========================
-n1           2.24          none
-n2 to n4     1.43 to 1.44  none
-n5           3.52          none
-buf          1.91          none
+n1           3.99          none
+n2 to n4     3.49 to 3.51  none
+n5           5.40          none
+buf          2.21          none
+vp           54.30, 52.52  1.25, 0.85
+vpb          8.12          none
 ===========  ============  ==========================
 
-The two channels give the same values. n1 carries the stop switch's drain wire
-and n5 the return wire. No capacitor in the extracted netlist joins a ring node to
-a net of the other channel, while it keeps capacitors down to about 1 aF, so the
-coupling is far below the 0.02 fF limit. The largest couplings between the
-channels are on the static nets of the array, where stubs of one channel's devices
-cross the other channel's buses: 1.09 fF between itrim_a and itrim_b, 0.46 fF
-between src_a and src_b, 0.36 fF from itrim_b to nb_a and 0.07 fF between vctl_a
-and vctl_b. Each itrim net also carries the gates of five 8u/2u starvers.
+Where the two channels differ, A is given first. The ring nodes are larger than
+before because the stage devices are 8u and 4u wide. n1 carries the stop switch's
+drain wire and n5 the return wire. No capacitor in the extracted netlist joins
+n1 to n5, buf or vpb to a net of the other channel, while it keeps capacitors down
+to about 1 aF. vp is the exception. Its coupling comes from the header row, where
+every header half of one channel stands between two of the other. vp_a meets
+vp_b through 0.54 fF and itrim_b through 0.71 fF, and vp_b meets itrim_a through
+0.30 fF. The other couplings between the channels are on static nets of the array:
+0.46 fF between src_a and src_b, 0.27 fF from vctl_b to src_a and 0.23 fF between
+itrim_a and itrim_b. itrim_a carries 111.0 fF and itrim_b 90.6 fF, because A's
+itrim has a bus on each side of the pmos row.
 
 Per channel the hold node carries 8.1 fF of wiring, 3.1 fF of it to in, mostly
 between the switch's own interleaved Metal1 strips. in carries 7.1 fF and the
 switch gate 13.1 fF.
 
-The tracking bench of this configuration (benches/core_tracking.sp, the tracking
-deck with the mux, level shifters, followers and bias as schematic includes), from
-`signoff sim signoff/bosc_core.toml tracking --corner CORNER`, with the
-schematic column from the same command with --schematic:
+`signoff run signoff/bosc_core.toml`, run whole on this drawing, gives SIGNOFF
+PASS: DRC without violation, LVS with 76 devices and 15 ports matched, the
+extraction, the tracking bench and the layout fault switch_well_vddq, which LVS
+catches as the switch's body moved from in_a to vddq. The tracking bench of this
+configuration (benches/core_tracking.sp, the tracking deck with the mux, level
+shifters, followers and bias as schematic includes) reads, on the extracted core:
 
-==========  ==================  ==================
-Corner      bw_ghz, extracted   bw_ghz, schematic
-==========  ==================  ==================
-tt          1.363               1.267
-slow_cold   1.141               1.071
-fast_hot    1.497               1.375
-==========  ==================  ==================
+==========  ==================
+Corner      bw_ghz, extracted
+==========  ==================
+tt          1.548
+slow_cold   1.287
+fast_hot    1.709
+==========  ==================
 
-These runs used the 8u/2u follower source device then in cells/bosc_follower.spice.
-The schematic no longer carries the sampler's wire loads.
+The schematic column of this bench was not rerun for this drawing. The sampler is
+the same as before, and the figures equal those of the tracking row of
+signoff/bosc.toml without the wells below.
 
 The extracted netlist has no n-well junction capacitance. The kit's Magic
 extraction gives the wells no device and no capacitance, and its KLayout LVS
@@ -162,7 +185,9 @@ dummy       hold_a,       23.57       24.32                18.7 fF, 13.3 fF
 ==========  ============  ==========  ===================  ===================
 
 The capacitances are from a one-off ngspice run of the kit's device at tt. They
-include the device's fixed corner term of about 5.6 fF at zero bias.
+include the device's fixed corner term of about 5.6 fF at zero bias. `make
+core-wells` on this drawing finds the same four wells with the same areas and
+perimeters, and skips the ring and array wells, which are on vddq.
 
 From `signoff sim signoff/bosc.toml tracking_wells --corner CORNER` and, for the
 column without the wells, `signoff sim signoff/bosc.toml tracking --corner CORNER`,
@@ -177,25 +202,44 @@ fast_hot    1.588                1.709
 ==========  ===================  ===================
 
 The row tracking_wells holds the figure with the wells to at least 1 GHz at every
-corner.
+corner. These two columns come from the drawing before the present ring and were
+not rerun for it. The samplers and their wells did not change.
 
-The ring wiring slows the VCO. The resolution bench, run with bosc_core given its
-layout in a copy of signoff/bosc.toml (`signoff sim signoff/bosc.toml resolution
---corner tt`, and again with --schematic), reads:
+The resolution bench (`signoff sim signoff/bosc.toml resolution --corner tt`,
+bosc_core from its extracted layout, and again with --schematic) and the pulling
+bench (`signoff sim signoff/bosc.toml pulling --corner tt`, extracted core) read:
 
 =================  =========  =========
 Figure             Extracted  Schematic
 =================  =========  =========
-f_mid_mhz          373.3      529.3
-kvco_mhz_per_v     543.1      486.8
-resolution_mv      1.841      2.054
-core_iddq_ua       533.0      647.8
+f_mid_mhz          335.56     307.04
+kvco_mhz_per_v     406.73     333.07
+resolution_mv      2.459      3.002
+core_iddq_ua       405.8      437.9
 =================  =========  =========
 
-The schematic has no ring wire loads since the layout exists. The ring nodes carry
-about 10 fF of wiring together, as much as the five 2 fF loads that it carried
-before, and the nodes between the starvers and the stage inverters (ps1 to ps5,
-ns1 to ns5) about 1.0 fF and 0.5 fF each.
+The extracted ring runs faster than the schematic, which carries no wire loads.
+The difference was not traced. The likely cause is that the extracted netlist
+gives each device its drawn source and drain areas, while the schematic leaves
+them to the model's estimate from w and ng, and the junctions of the 8u and 4u
+ring devices are a large part of each ring node.
+
+=================  =========
+Pulling, tt        Extracted
+=================  =========
+lock_mv            0
+split_error_pct    3.76
+kvco_mhz_per_v     423.1
+split_0_ppm        573
+f_a_mhz            348.1
+=================  =========
+
+lock_mv is within its 1.25 mV limit: no pair of points lies within 0.01 % of each
+other. The splits from -5 to +5 mV are -2.061, -1.055, -0.522, 0, +0.509, +1.066
+and +2.073 MHz about the 0 mV point. They are not compressed near zero, as a
+pull would compress them, and the split error of 3.76 % is the +1.25 mV point,
+0.02 MHz short of the bench's mean slope, which is taken from 1.195 to 1.205 V.
+Neither bench was run at slow_cold or fast_hot on this drawing.
 
 Failures met
 ------------
@@ -227,6 +271,9 @@ netlist that `signoff extract signoff/bosc_core.toml bosc_core` writes.
   capacitor between them.
 - n5 return. In Metal2 it ran 0.36 um beside the stage-to-stage wires and gave n5
   4.91 fF and n2 to n4 1.80 fF. In Metal3 it gives the values above.
+- vp crossing. With both vp buses under the pmos row, channel B's header drains
+  crossed vp_a in Metal1, and vp_a met vp_b through 0.73 fF. Channel A's gates and
+  drains now go up and channel B's down, which leaves 0.54 fF between them.
 
 Open items
 ----------
@@ -237,3 +284,11 @@ bench on the extracted core other than tracking_wells runs without them.
 The hold-to-in coupling of 3.1 fF adds to the rail feedthrough in hold.
 
 The rppd dominates the height. At w=2u and l=140u it takes ten rows of 3 um.
+The header row, 112 um long, sets the width, and the areas beside the rppd are
+empty.
+
+vp of each channel still meets the other channel's vp and itrim through 0.3 to
+0.7 fF inside the header row, where the halves of A and B alternate. Pairs of
+mirrored halves, drain against drain within one channel, would put a source on
+vddq between the channels at every boundary. The pulling bench shows no lock at
+tt with the present row, and it was not run at the other corners.

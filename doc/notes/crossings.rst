@@ -123,6 +123,32 @@ gives the smallest step (13 % below 2.5 mV) and ff_passives_wcs the largest (18 
 above). The DNL here has no mismatch. At code 16 the DAC is off balance by up to
 1.38 steps (4.1 mV at the input), which adds to the untrimmed offset.
 
+Ring on a shared supply
+-----------------------
+
+The resolution bench alone was run again at the four crossings once the ring moved
+to its shared supply node (VCO matching, Ring on a shared supply), with the whole
+core on the schematic, because the core had not yet been redrawn
+(`signoff sim sizing/crossings.toml resolution --schematic -j 4 --corner
+ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs`). The other benches and
+sweeps were not rerun.
+
+==================  ===================  ======  ======  ======  ======
+Figure              Row or target        ss_ch   ff_hl   ss_bcs  ff_wcs
+==================  ===================  ======  ======  ======  ======
+resolution_mv       <= 5 mV (row)        2.93    3.19    2.85    3.26
+kvco_mhz_per_v      >= 250 (target)      341     313     351     307
+f_mid_mhz           200 to 450 (target)  277     318     373     239
+f_low_mhz                                229     276     325     196
+f_high_mhz                               319     356     416     277
+core_iddq_ua                             388     470     538     340
+==================  ===================  ======  ======  ======  ======
+
+The frequency now follows the header current, which the passives still set, but
+the spread is smaller and f_mid lies inside its band at every crossing. The
+highest frequency, 416 MHz at ss_passives_bcs, is inside the 450 MHz at which the
+counters are timed.
+
 Changes since the first crossing runs
 -------------------------------------
 
