@@ -7,6 +7,12 @@ MISMATCH_CORNERS := tt slow_cold fast_hot
 MISMATCH_DEVICES = awk -v prefix=$(1) '$$1 ~ /^x/ { for (i = 2; i <= NF; i++) if ($$i ~ /^(sg13_hv_[np]mos|rppd)$$/) { \
 	print "n." prefix "." $$1 "." ($$i == "rppd" ? "nr1" : "n" $$i), ($$i == "rppd" ? "r" : substr($$i, 9, 1)); break } }' $(2)
 
+# run folder FOLDER with the cells, the deck DECK and the corner's header
+MISMATCH_FOLDER = mkdir -p $(1) && \
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(patsubst %,cells/%.spice,$(MISMATCH_CELLS)) $(2) $(1)/ && \
+	cp $(MISMATCH_VCO) $(1)/bosc_vco.spice && \
+	cp sizing/corner_$*.sp $(1)/corner.sp
+
 .PHONY: vco-mismatch $(MISMATCH_CORNERS:%=vco-mismatch-%)
 
 # each corner takes about 14 minutes on one core, so make -j3 runs them side by side
@@ -15,11 +21,7 @@ vco-mismatch: $(MISMATCH_CORNERS:%=vco-mismatch-%)
 # The sweep covers every device of the follower and of the vco cell named by MISMATCH_VCO, so a
 # trial cell in its own folder runs with MISMATCH_VCO and MISMATCH_RUN set on the command line.
 $(MISMATCH_CORNERS:%=vco-mismatch-%): vco-mismatch-%:
-	@mkdir -p $(MISMATCH_RUN)/$*
-	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(MISMATCH_RUN)/$*/
-	@cp $(patsubst %,cells/%.spice,$(MISMATCH_CELLS)) sizing/vco_mismatch.sp $(MISMATCH_RUN)/$*/
-	@cp $(MISMATCH_VCO) $(MISMATCH_RUN)/$*/bosc_vco.spice
-	@cp sizing/corner_$*.sp $(MISMATCH_RUN)/$*/corner.sp
+	@$(call MISMATCH_FOLDER,$(MISMATCH_RUN)/$*,sizing/vco_mismatch.sp)
 	@{ $(call MISMATCH_DEVICES,xf,cells/bosc_follower.spice); $(call MISMATCH_DEVICES,xv,$(MISMATCH_VCO)); } | \
 	  awk '{ names = names "\n+ " $$1; kinds = kinds " " $$2 } \
 	    END { print ".control"; print "set devices = (" names " )"; print "set kinds = (" kinds " )"; print ".endc" }' \
@@ -39,11 +41,7 @@ STARTUP_RUN := build/sizing/vco_startup
 vco-startup: $(MISMATCH_CORNERS:%=vco-startup-%)
 
 $(MISMATCH_CORNERS:%=vco-startup-%): vco-startup-%:
-	@mkdir -p $(STARTUP_RUN)/$*
-	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(STARTUP_RUN)/$*/
-	@cp $(patsubst %,cells/%.spice,$(MISMATCH_CELLS)) sizing/vco_startup.sp $(STARTUP_RUN)/$*/
-	@cp $(MISMATCH_VCO) $(STARTUP_RUN)/$*/bosc_vco.spice
-	@cp sizing/corner_$*.sp $(STARTUP_RUN)/$*/corner.sp
+	@$(call MISMATCH_FOLDER,$(STARTUP_RUN)/$*,sizing/vco_startup.sp)
 	@log=$(STARTUP_RUN)/$*/vco_startup.log; \
 	( cd $(STARTUP_RUN)/$* && PDK=ihp-sg13g2 ngspice -b vco_startup.sp > vco_startup.log 2>&1 ) || { tail -n 20 $$log; exit 1; }; \
 	! grep -q -i -E '^ *error|no such vector|timestep too small|aborted|transient op' $$log || { grep -i -E '^ *error|no such vector|timestep too small|aborted|transient op' $$log | head -n 5; exit 1; }; \

@@ -24,6 +24,11 @@ def run(project, *extra):
                         "--commit", "0000000", "--label", "test run", *extra])
 
 
+def datasheet_text(project):
+    assert run(project) == 0
+    return (project / "doc" / "datasheet.rst").read_text()
+
+
 def readme_rows(project):
     return {line.split("|")[1].strip(): [cell.strip() for cell in line.strip("|\n").split("|")]
             for line in (project / "README.md").read_text().splitlines()
@@ -63,8 +68,7 @@ def test_readme_table_names_run_netlist_and_status(project):
 
 
 def test_datasheet_gets_the_same_table(project):
-    assert run(project) == 0
-    text = (project / "doc" / "datasheet.rst").read_text()
+    text = datasheet_text(project)
     assert "stale table" not in text
     assert "   * - offset\n     - at most 5, 2 samples\n     - mV\n" in text
     assert "     - -4.5\n     - -6\n     -\n     - missed, pending\n" in text
@@ -104,3 +108,42 @@ def test_missing_marker_fails_and_leaves_the_other_file(project):
 
 def test_run_outside_a_checkout_has_no_commit(project):
     assert tables.main(["--project", str(project), "--runs", str(project / "runs")]) == 1
+
+
+def test_sigma_row_gives_the_sigma_of_its_samples(project):
+    assert run(project) == 0
+    rows = readme_rows(project)
+
+    # 1 and 3 give sqrt(2) about their mean; -0.5 and 0.5 give sqrt(0.5), not the worst sample
+    assert rows["gain"][4:7] == ["1.414", "0.7071", ""]
+    assert rows["gain"][1] == "sigma at most 0.95, 2 samples"
+
+
+def test_model_terms_keep_each_channel_in_its_place(project):
+    text = datasheet_text(project)
+    assert "stale terms" not in text
+    assert "model bench and the offset bench of the test run of signoff/bosc.toml at commit 0000000" in text
+    assert "   * - sampler gain g, A / B\n     - 1.01 / 0.99\n     - 1.027 / 1.025\n     - 0.995 / 0.996\n" in text
+    assert "   * - trim step (MHz / mV at hold)\n     - 1.97 / 2.52\n" in text
+    # 4 and -2 mV give 3 sqrt(2); the other corners have no samples
+    assert "   * - untrimmed offset sigma (mV)\n     - 4.243 (2 samples)\n     -\n     -\n" in text
+
+
+@pytest.mark.parametrize("line", ["f0_a_mhz = fast", None])
+def test_garbled_or_missing_model_figure_fails(project, line):
+    log = project / "runs" / "bosc" / "spec" / "model" / "slow_cold" / "command.log"
+    kept = [text for text in log.read_text().splitlines() if not text.startswith("f0_a_mhz")]
+    log.write_text("\n".join(kept + ([line] if line else [])) + "\n")
+    before = (project / "doc" / "datasheet.rst").read_text()
+    assert run(project) == 1
+    assert (project / "doc" / "datasheet.rst").read_text() == before
+
+
+def test_missing_model_run_or_offset_figure_fails(project):
+    offset = project / "runs" / "bosc" / "spec" / "offset" / "tt_sample_2" / "command.log"
+    offset.write_text("trim_code = 15\n")
+    assert run(project) == 1
+    offset.write_text("untrimmed_signed_mv = -2.0000\n")
+    assert run(project) == 0
+    (project / "runs" / "bosc" / "spec" / "model" / "fast_hot" / "command.log").unlink()
+    assert run(project) == 1

@@ -13,3 +13,13 @@ unit = "mV"
 samples = 2
 stretch = true
 about = "Trim step"
+
+[[spec]]
+name = "gain"
+figure = "offset.gain_mismatch_pct"
+max = 0.95
+unit = "%"
+samples = 2
+statistic = "sigma"
+corners = ["tt", "slow_cold"]
+about = "Gain mismatch"
