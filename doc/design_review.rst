@@ -120,28 +120,28 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - DC2
      - The rail resonance sampled with the core extracted moves the held level 0.91 times the rail at tt, the still gain less the feedthrough, while the estimator converts with the static two-point line, so every line of a fast rail comes out about 0.8 dB low.
      - medium
-     - Open. Less hold-side drain in the drawn switch, the feedthrough measured on chip by one more conversion and the estimator corrected by it are a later step.
+     - Open, the next step: less hold-side drain in the drawn switch, the feedthrough measured on chip by one more conversion and the estimator corrected by it.
      - psd bench (harmonic_error_db), signoff/pending (sampler_feedthrough)
    * - DC3
      - The README and the datasheet gave results copied by hand from two different runs, and disagreed on the offset at tt.
      - medium
-     - doc/tables.py (make tables) writes both results tables from the values of one sign-off run of both configurations and names its commit.
+     - doc/tables.py (make tables) writes both results tables, and the datasheet's model terms, from the run folders of one sign-off run of both configurations and names its commit. A sampled row shows its worst sample, or the statistic that its limit names.
      - tests/test_tables.py; the tables as written from the clean-clone CI run that they name
    * - DC4
      - A user with count files from the chip has to write Python to get a spectrum.
      - medium
-     - Open, a later step: the estimator as a command.
+     - Open, the next step: the estimator as a command.
      - none yet
    * - DC5
      - The kit's extraction gives the n-wells no capacitance, so the switch well on in and the dummy well on hold are missing from every extracted tracking run.
      - medium
-     - Open. The stand-in is one run by hand with both well capacitances added (1.071 GHz at slow_cold). A tracking deck with the wells as the kit's junction devices, in a project row at every corner, is the next step.
-     - signoff/pending (core_well_capacitance)
+     - layout/wells.py reads the drawn wells from the GDS that layout/core.py writes and gives each well on a signal net the kit's n-well junction (ddnwpsub) at its drawn area and perimeter (make core-wells). benches/tracking_wells.sp is the tracking deck with those junctions, held by the project's row tracking_wells at every corner. The 'tool:' row stays, because signoff's own extraction still leaves the wells out.
+     - row tracking_wells (TRACKING_WELLS); tests/test_wells.py; signoff/pending (core_well_capacitance)
    * - DC6
      - Three runs give three apertures for one sampler (478 to 616 ps, 224 to 312 ps and 163 to 225 ps).
      - low
-     - Open, the next step: one definition and one bench in a project row.
-     - signoff/pending (sampler_aperture, sampler_bench_in_ci)
+     - The aperture is the effective instant of a 40 mV/ns ramp through mux and sampler that keeps its level until hold is read, with the feedthrough from the still steps as its own term, measured from samp's 50 % falling crossing. The sampler bench prints it, the model bench runs the same deck for its term and no longer prints one of its own. The 478 to 616 ps came from cells that have since changed: the old deck reads 264 ps at tt on the extracted core. Over the offset bench's 20 samples at tt the channels' apertures differ by 3.67 ps sigma (doc/notes/sampler_bench.rst).
+     - row aperture (APERTURE)
    * - DC7
      - CI took 45 minutes on 8 cores against an aim of 30, and the sampled offset rows at slow_cold and fast_hot would add about 20 minutes.
      - medium

@@ -253,14 +253,21 @@ def model_terms(runs):
     untrimmed = {}
     for corner in CORNERS:
         samples = sorted(spec.joinpath("offset").glob(f"{corner}_sample_*"))
-        values = []
+        values, failed = [], 0
         for folder in samples:
-            found = read_figures(folder / "command.log")
-            if "untrimmed_signed_mv" not in found:
-                raise TableError(f"{folder / 'command.log'}: no untrimmed_signed_mv")
-            values.append(found["untrimmed_signed_mv"])
+            log = folder / "command.log"
+            found = read_figures(log)
+            if "untrimmed_signed_mv" in found:
+                values.append(found["untrimmed_signed_mv"])
+            elif any(line.startswith("offset bench failed") for line in log.read_text().splitlines()):
+                failed += 1
+            else:
+                raise TableError(f"{log}: no untrimmed_signed_mv and no failure")
         if values:
-            untrimmed[corner] = f"{figure_text(sigma(values))} ({len(values)} samples)"
+            untrimmed[corner] = f"{figure_text(sigma(values))} ({len(values)} samples"
+            untrimmed[corner] += f", {failed} failed)" if failed else ")"
+        elif failed:
+            untrimmed[corner] = f"none ({failed} failed)"
     rows.append(("untrimmed offset sigma (mV)", untrimmed))
     return rows
 

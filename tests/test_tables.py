@@ -147,3 +147,11 @@ def test_missing_model_run_or_offset_figure_fails(project):
     assert run(project) == 0
     (project / "runs" / "bosc" / "spec" / "model" / "fast_hot" / "command.log").unlink()
     assert run(project) == 1
+
+
+def test_failed_offset_sample_is_counted_not_taken(project):
+    folder = project / "runs" / "bosc" / "spec" / "offset" / "tt_sample_3"
+    folder.mkdir()
+    (folder / "command.log").write_text("offset bench failed: ngspice exited 1 on offset_c8_h0_mid.sp\n")
+    text = datasheet_text(project)
+    assert "   * - untrimmed offset sigma (mV)\n     - 4.243 (2 samples, 1 failed)\n" in text
