@@ -136,3 +136,29 @@ Newton or dynamic gmin stepping at every corner and at each droop level. Without
 the shunt the pulling bench still falls back at slow_cold. The droop edge and
 crossing runs on these cells (Sample clock edges and the hold, Corner crossings)
 reached every operating point without the fallback.
+
+Offset bench with the ring on a shared supply
+---------------------------------------------
+
+With the ring on its shared supply node and the core redrawn, the offset bench's
+operating point failed in 10 of 20 samples at tt and 10 of 20 at slow_cold, and in
+none at fast_hot, on the extracted core (clean-clone CI run at commit c5ea985). In
+each failing sample the first run, at code 16, converged, and the run at one of the
+later codes of the search did not: 18 ended on the transient fallback and 2 failed
+outright. The same 20 samples at slow_cold all converged with the whole core on
+the schematic.
+
+Each failing deck was run once more as an operating point alone, with one change.
+
+========================================  ===================
+Change                                    Converged, of 20
+========================================  ===================
+rshunt 1e13 instead of 1e12               15
+rshunt 1e14                               15
+1 Mohm from each vpb to vss               16
+========================================  ===================
+
+Each change left a different set of samples failing, so none is a fix and the cause
+is not found. vpb, the output buffer's supply, has no DC path while the rings are
+stopped and rests at vddq, which is the first suspect. The samples stay listed in
+signoff/pending until the cause is found and mended in the cell.
