@@ -143,9 +143,9 @@ Offset bench with the ring on a shared supply
 With the ring on its shared supply node and the core redrawn, the offset bench's
 operating point failed in 10 of 20 samples at tt and 10 of 20 at slow_cold, and in
 none at fast_hot, on the extracted core (clean-clone CI run at commit c5ea985). In
-each failing sample the first run, at code 16, converged, and the run at one of the
-later codes of the search did not: 18 ended on the transient fallback and 2 failed
-outright. The same 20 samples at slow_cold all converged with the whole core on
+9 samples the first run, at code 16, failed, in 10 a later run of the search and in
+one the run over the rail at the picked code. 18 ended on the transient fallback
+and 2 failed outright. The same 20 samples at slow_cold all converged with the whole core on
 the schematic.
 
 Each failing deck was run once more as an operating point alone, with one change.
