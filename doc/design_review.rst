@@ -60,13 +60,13 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - FC1
      - 8 mismatch samples at tt trimmed at cal_lo to about 1 mV reach 6.7 mV at 1.30 V. The channel slopes differ by about 2 % sigma, and the offset bench measured at cal_lo alone.
      - high
-     - offset_mv is the worst over 1.08, 1.20 and 1.32 V at the picked code, each level with its own local slope. The devices that set the channel gain were resized from a one-device-at-a-time Pelgrom sweep (make vco-mismatch), which left the gain mismatch near 1.3 % sigma (doc/notes/vco_mismatch.rst). The search therefore balances the channels in the middle of the rail, with cal_lo and cal_hi selected together, so that the gain error acts over 0.12 V on either side (doc/notes/mid_balance.rst).
-     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at tt in sign-off and at slow_cold and fast_hot once outside CI: worst 3.83 mV at tt in the clean-clone CI run at commit 8915c87, and 5.82 and 4.46 mV at slow_cold and fast_hot in the one-off runs, all with the 30 ns window, so the row is met at tt and missed by one sample at slow_cold. Gain mismatch 1.46, 1.60 and 1.12 % sigma (doc/notes/offset_bench.rst, signoff/pending)
+     - offset_mv is the worst over 1.08, 1.20 and 1.32 V at the picked code, each level with its own local slope. The devices that set the channel gain were resized from a one-device-at-a-time Pelgrom sweep (make vco-mismatch), which left the gain mismatch near 1.3 % sigma (doc/notes/vco_mismatch.rst). The search therefore balances the channels in the middle of the rail, with cal_lo and cal_hi selected together, so that the gain error acts over 0.12 V on either side (doc/notes/mid_balance.rst). The ring was then changed to bring the gain mismatch down (DC1).
+     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at every corner in sign-off (rows offset_trimmed, offset_trimmed_slow_cold, offset_trimmed_fast_hot and gain_mismatch). With the ring on its shared supply the samples that run give 3.58, 2.17 and 2.84 mV worst and 0.44, 0.40 and 0.46 % gain sigma at tt, slow_cold and fast_hot (RUN_NAME); half of the tt and slow_cold samples stop on the operating point (DC1, signoff/pending)
    * - FC2
      - Untrimmed offset sigma 12.5 mV at tt and 14.1 mV at slow_cold against a trim range of +-39 mV.
      - medium
      - The fixed-current units and the other devices that dominate were enlarged for a sigma of 9.5 mV at most.
-     - offset bench (offset_untrimmed_mv per sample): sigma 9.63, 11.31 and 8.45 mV at tt, slow_cold and fast_hot over 20 samples, so the target is missed at tt and slow_cold, with codes 7 to 25 reached (doc/notes/offset_bench.rst, signoff/pending)
+     - offset bench (untrimmed_signed_mv per sample): sigma 4.7, 6.0 and 5.9 mV at tt, slow_cold and fast_hot over the samples that run with the ring on its shared supply (RUN_NAME), so the target is met where measured; the datasheet's model terms give the same figures from the same run
    * - FC3
      - The system bench has identical channels, so its search never meets a real offset in CI.
      - medium
@@ -115,8 +115,8 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - DC1
      - The offset bench at slow_cold on 20 samples of another seed, extracted core, reaches 7.15 mV over the rail with a gain mismatch sigma of about 2 %, while sign-off samples the offset at tt alone.
      - high
-     - Open. The ring after itrim sets the gain mismatch, and resizing its devices has been tried (doc/notes/vco_mismatch.rst). A ring with another topology, chosen by the one-device Pelgrom sweep at three corners, and the core redrawn with it are the next step.
-     - signoff/pending (offset_trimmed_slow_cold, gain_mismatch, offset_rail_target, untrimmed_offset)
+     - The ring's inverters run from one supply node vp fed by five separate copies of the pmos diode, so the frequency follows the mirror current and a ring device moves it only through vp, and the output buffer has its own supply. It was chosen from three candidates by the one-device Pelgrom sweep at three corners: 0.42, 0.42 and 0.44 % pair gain sigma on the schematic against 1.43, 1.51 and 1.28 % for the starved ring (doc/notes/vco_mismatch.rst). The core was redrawn with it, DRC and LVS clean. The project's rows offset_trimmed_slow_cold, offset_trimmed_fast_hot and gain_mismatch (sigma, every corner) sample the offset at every corner in CI. On the extracted core the samples that run give 0.44, 0.40 and 0.46 % sigma, 3.58, 2.17 and 2.84 mV worst over the rail and 4.7, 6.0 and 5.9 mV untrimmed sigma at tt, slow_cold and fast_hot. Open: the offset bench's operating point fails in 10 of 20 samples at tt and at slow_cold with the new ring, cause not found (doc/notes/operating_points.rst).
+     - rows offset_trimmed, offset_trimmed_slow_cold, offset_trimmed_fast_hot, gain_mismatch; make vco-mismatch; signoff/pending (bosc:spec:offset_trimmed, bosc:spec:offset_trimmed_slow_cold, bosc:spec:gain_mismatch)
    * - DC2
      - The rail resonance sampled with the core extracted moves the held level 0.91 times the rail at tt, the still gain less the feedthrough, while the estimator converts with the static two-point line, so every line of a fast rail comes out about 0.8 dB low.
      - medium

@@ -61,8 +61,10 @@ Results
 -------
 
 From `signoff sim signoff/bosc.toml sampler --corner CORNER`, one corner at a time,
-with bosc_core simulated from its extracted layout and the other cells on the
-schematic, about 26 s a corner:
+with bosc_core simulated from its extracted layout as drawn with the earlier
+starved ring (the samplers are drawn the same since) and the other cells on the
+schematic, about 26 s a corner. The row's figures on the redrawn core are in the
+results tables of the datasheet.
 
 =================  =========  =========  =========
 Figure             tt         slow_cold  fast_hot
@@ -88,7 +90,7 @@ Mismatch
 
 aperture_mismatch_ps is the sigma of aperture_a_ps - aperture_b_ps over 20 samples
 at tt, from `signoff sim signoff/bosc.toml sampler --corner tt --samples 20` with
-signoff's fixed seeds 1 to 20 and the extracted core:
+signoff's fixed seeds 1 to 20 and the core extracted as drawn with the earlier ring:
 
 =====================================  ==============
 Figure over the 20 samples             tt
