@@ -41,7 +41,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - Extracted core with both channels on cal_lo. Interleaved ring stages couple 0.3 to 1.2 fF between the rings and pull them into lock over 2 to 8 trim steps.
      - high
      - Only the DC matching devices and the hold capacitors are interleaved. Each ring is one group in its own n-well and guard ring, with a grounded shield between the two. A fixed 10 ps step in the pulling bench keeps ngspice's shared time points from pulling the rings together.
-     - pulling bench on the extracted core (lock_mv, held to 1.25 mV by the row pulling_lock, and split_error_pct) at every corner; the extracted coupling between ring nodes of the two channels is below 0.001 fF (make core-parasitics)
+     - pulling bench on the extracted core (lock_mv, held to 1.25 mV by the row pulling_lock, and split_error_pct) at every corner; the extracted coupling between ring nodes of the two channels is below 0.001 fF (make core-parasitics); with the ring on its shared supply the two supply nodes vp couple 0.54 fF to each other in the header row (signoff/pending vp_coupling), and lock_mv stays 0 at every corner in the clean-clone CI run at commit d3f4a5d
    * - DR7
      - CI time. Offset, system, model, flow, the core's configuration and four faults come to 210 to 250 core-minutes against 240.
      - medium
@@ -61,12 +61,12 @@ The plan was reviewed twice before design work, each time from the requirements 
      - 8 mismatch samples at tt trimmed at cal_lo to about 1 mV reach 6.7 mV at 1.30 V. The channel slopes differ by about 2 % sigma, and the offset bench measured at cal_lo alone.
      - high
      - offset_mv is the worst over 1.08, 1.20 and 1.32 V at the picked code, each level with its own local slope. The devices that set the channel gain were resized from a one-device-at-a-time Pelgrom sweep (make vco-mismatch), which left the gain mismatch near 1.3 % sigma (doc/notes/vco_mismatch.rst). The search therefore balances the channels in the middle of the rail, with cal_lo and cal_hi selected together, so that the gain error acts over 0.12 V on either side (doc/notes/mid_balance.rst). The ring was then changed to bring the gain mismatch down (DC1).
-     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at every corner in sign-off (rows offset_trimmed, offset_trimmed_slow_cold, offset_trimmed_fast_hot and gain_mismatch). With the ring on its shared supply the samples that run give 3.58, 2.17 and 2.84 mV worst and 0.44, 0.40 and 0.46 % gain sigma at tt, slow_cold and fast_hot (RUN_NAME); half of the tt and slow_cold samples stop on the operating point (DC1, signoff/pending)
+     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at every corner in sign-off (rows offset_trimmed, offset_trimmed_slow_cold, offset_trimmed_fast_hot and gain_mismatch). With the ring on its shared supply the samples that run give 3.58, 2.17 and 2.84 mV worst and 0.44, 0.40 and 0.46 % gain sigma at tt, slow_cold and fast_hot (clean-clone CI run at commit d3f4a5d); half of the tt and slow_cold samples stop on the operating point (DC1, signoff/pending)
    * - FC2
      - Untrimmed offset sigma 12.5 mV at tt and 14.1 mV at slow_cold against a trim range of +-39 mV.
      - medium
      - The fixed-current units and the other devices that dominate were enlarged for a sigma of 9.5 mV at most.
-     - offset bench (untrimmed_signed_mv per sample): sigma 4.7, 6.0 and 5.9 mV at tt, slow_cold and fast_hot over the samples that run with the ring on its shared supply (RUN_NAME), so the target is met where measured; the datasheet's model terms give the same figures from the same run
+     - offset bench (untrimmed_signed_mv per sample): sigma 4.7, 6.0 and 5.9 mV at tt, slow_cold and fast_hot over the samples that run with the ring on its shared supply (clean-clone CI run at commit d3f4a5d), so the target is met where measured; the datasheet's model terms give the same figures from the same run
    * - FC3
      - The system bench has identical channels, so its search never meets a real offset in CI.
      - medium
@@ -91,7 +91,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - Kvco falls by about a quarter across the rail, so a two-point line leaves a bow of about 4 mV between the calibration levels.
      - medium
      - The model's VCO polynomial in the held level, fitted per corner and channel. A quadratic left 1.3 counts at tt, so the fit carries terms up to the fourth power, and the pedestal a square term (doc/notes/model_fit_order.rst). The estimator converts counts with each channel's two-point line and the model's curvature term.
-     - model bench (error_counts 0.544, 0.303 and 0.400 at tt, slow_cold and fast_hot, extracted core), the estimator's conversion tests, the datasheet's transfer plot
+     - model bench (error_counts 0.996, 1.054 and 0.781 at tt, slow_cold and fast_hot with the ring on its shared supply, extracted core, clean-clone CI run at commit d3f4a5d; missed at slow_cold and listed in signoff/pending), the estimator's conversion tests, the datasheet's transfer plot
    * - FC8
      - A patch to cells/bosc_sampler.spice reaches no bench once bosc_core has its layout key.
      - high
@@ -101,7 +101,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - Thirteen levels of real 1 us counts make the model bench the longest job and count quantisation twice.
      - medium
      - Transistor frequencies over 25 ns after settling, all 13 levels in one 904 ns transient, compared unquantised as f x 1 us. A real 1 us count was checked once outside CI to equal floor(f x 1 us) or one more (make model-count-check: six counts at tt, no miss).
-     - model bench at every corner, 379 to 405 s of ngspice CPU time a corner (ngspice_cpu_s); doc/notes/model.rst
+     - model bench at every corner, 465 to 578 s of ngspice CPU time a corner (ngspice_cpu_s, clean-clone CI run at commit d3f4a5d), which now includes the sampler bench's deck; doc/notes/model.rst
    * - FC10
      - A swapped sample order cannot fail the stationary known answers of the estimator.
      - medium
@@ -136,14 +136,14 @@ The plan was reviewed twice before design work, each time from the requirements 
      - The kit's extraction gives the n-wells no capacitance, so the switch well on in and the dummy well on hold are missing from every extracted tracking run.
      - medium
      - layout/wells.py reads the drawn wells from the GDS that layout/core.py writes and gives each well on a signal net the kit's n-well junction (ddnwpsub) at its drawn area and perimeter (make core-wells). benches/tracking_wells.sp is the tracking deck with those junctions, held by the project's row tracking_wells at every corner. The 'tool:' row stays, because signoff's own extraction still leaves the wells out.
-     - row tracking_wells (TRACKING_WELLS); tests/test_wells.py; signoff/pending (core_well_capacitance)
+     - row tracking_wells (1.443, 1.205 and 1.589 GHz at tt, slow_cold and fast_hot, clean-clone CI run at commit d3f4a5d); tests/test_wells.py; signoff/pending (core_well_capacitance)
    * - DC6
      - Three runs give three apertures for one sampler (478 to 616 ps, 224 to 312 ps and 163 to 225 ps).
      - low
      - The aperture is the effective instant of a 40 mV/ns ramp through mux and sampler that keeps its level until hold is read, with the feedthrough from the still steps as its own term, measured from samp's 50 % falling crossing. The sampler bench prints it, the model bench runs the same deck for its term and no longer prints one of its own. The 478 to 616 ps came from cells that have since changed: the old deck reads 264 ps at tt on the extracted core. Over the offset bench's 20 samples at tt the channels' apertures differ by 3.67 ps sigma (doc/notes/sampler_bench.rst).
-     - row aperture (APERTURE)
+     - row aperture (251.9, 249.0 and 313.2 ps at tt, slow_cold and fast_hot, clean-clone CI run at commit d3f4a5d)
    * - DC7
      - CI took 45 minutes on 8 cores against an aim of 30, and the sampled offset rows at slow_cold and fast_hot would add about 20 minutes.
      - medium
-     - Open, the next step: CI kept under 75 minutes with those rows, and the offset bench's cost a sample cut where its accuracy allows.
-     - the CI log's bench times; signoff/pending (offset_bench_time, system_bench_time, droop_bench_time)
+     - The rows run, and the clean-clone CI run at commit d3f4a5d took 56 minutes on 8 cores: the rows of signoff/bosc.toml 38 minutes, its three faults 17 minutes. 20 of its 60 offset samples stopped early on the operating point, so a run in which all of them finish will take longer. A 50 ps step and a 20 ns window each moved the offset by more than a tenth of its row, so the offset bench keeps its cost of 170 to 264 s a sample (doc/notes/offset_bench.rst, doc/notes/ci.rst).
+     - the CI log's times; signoff/pending (ci_time, offset_bench_time, system_bench_time, droop_bench_time)

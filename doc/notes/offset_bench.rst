@@ -131,6 +131,42 @@ held level is within 0.4 mV of a 40 ns track at every level.
 Results
 -------
 
+With the ring on its shared supply (VCO matching, Ring on a shared supply) and the
+core redrawn, the bench ran in the clean-clone CI run at commit d3f4a5d, 20 fixed-seed
+samples at each corner, extracted core, the other blocks on the schematic. In 10
+samples at tt and 10 at slow_cold the operating point of one of the runs failed, so
+those samples gave no figures (Operating points, Offset bench with the ring on a
+shared supply). The figures below are over the samples that ran.
+
+=========================== =============== =============== ===============
+Figure                      tt, 10 samples  slow_cold, 10   fast_hot, 20
+=========================== =============== =============== ===============
+offset_mv, worst            3.58            2.17            2.84
+offset_low_mv               -3.58 to 1.45   -2.17 to 1.10   -2.84 to 1.06
+offset_mid_mv               -1.77 to 1.13   -2.16 to 0.83   -2.13 to 1.38
+offset_high_mv              -1.67 to 0.69   -2.16 to 0.71   -2.40 to 1.62
+offset_cal_mv, worst        1.61            0.96            1.28
+residual_mv, mean           -0.07           -0.01           0.16
+trim_half low               4 of 10         4 of 10         5 of 20
+gain_mismatch_pct           -0.62 to 0.84   -0.78 to 0.74   -0.90 to 0.88
+gain_mismatch_pct, sigma    0.44            0.40            0.46
+untrimmed_signed_mv, sigma  4.68            5.98            5.90
+offset_untrimmed_mv, worst  9.9             8.5             19.5
+trim_code                   11 to 17        12 to 19        9 to 16
+half_step_mv                0.67 to 1.56    0.38 to 1.60    1.17 to 1.79
+kvco_mhz_per_v              408 to 429      407 to 423      391 to 404
+kvco_high_mhz_per_v         402 to 415      383 to 392      406 to 427
+f_a_mhz                     326 to 330      342 to 348      292 to 297
+=========================== =============== =============== ===============
+
+The worst offset lies at 1.08 V at every corner. The untrimmed offset at
+fast_hot centres on 6.75 mV, the trim DAC's off-balance at code 16, and its spread
+is 5.9 mV sigma. With the whole core on the schematic, all 20 samples at slow_cold
+ran and gave 2.50 mV worst, 0.47 % gain sigma and 6.12 mV untrimmed sigma
+(`signoff sim signoff/bosc.toml offset --corner slow_cold --schematic --samples 20`).
+
+The results with the earlier starved ring follow.
+
 From `signoff sim signoff/bosc.toml offset --corner CORNER --samples 20` at
 each corner, with the drawn core simulated from its extracted layout, the search
 in the middle of the rail, the 4u/0.8u follower and the other blocks on the
