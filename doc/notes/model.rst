@@ -212,9 +212,9 @@ Agreement with the ring on a shared supply
 With the ring on its shared supply and the core redrawn, the model bench in the
 clean-clone CI run at commit d3f4a5d gave error_counts 0.996, 1.054 and 0.781
 counts at tt, slow_cold and fast_hot, so the row model_agreement is missed at
-slow_cold. There the chain's first level, 1.08 V, reads about 1 MHz below the
-fitted curve in both channels (A +0.99 and B +0.74 count from the model), and B
-reads 0.1 to 0.5 count low at every other level. The fit residuals stay small
+slow_cold. There both channels read 0.99 and 0.74 count below the model at the
+chain's first level, 1.08 V, and 0.67 and 1.05 count above it at 1.10 V, and B
+reads 0.14 to 0.50 count above it from 1.12 V up. The fit residuals stay small
 (held_fit_mv 0.26, vco_fit_mhz 0.33), so the chain and the fit runs disagree
 rather than the polynomial. The cause is not found. One candidate, not yet tested,
 is the buffer supply vpb, which rests at vddq while the rings are stopped and is
