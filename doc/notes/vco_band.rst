@@ -137,3 +137,16 @@ samples with the 4u/1u follower (the sign-off run before the change), which is
 0.13 mV over the 9.5 mV target. Attempt A would trade that back at the cost of
 the tracking margin. The whole-circuit bench at tt (`signoff sim signoff/bosc.toml
 system --corner tt`) gives a vddq current of 0.552 mA with C.
+
+Band of the ring on a shared supply
+-----------------------------------
+
+With the ring on its shared supply node the resolution bench reads f_mid 307.0 MHz
+at tt with the whole core on the schematic and 335.6 MHz on the redrawn core
+(`signoff sim signoff/bosc.toml resolution --corner tt`, with and without
+--schematic), 5.6 MHz above the 250 to 330 MHz band. The extracted ring nodes
+carry less diffusion than the schematic's default source and drain areas, which is
+the likely cause; it was not traced further. The counters are timed at 450 MHz, so
+the miss costs no margin there, and the row stays in signoff/pending (vco_band_tt).
+Larger ring inverters would bring it back and move the sizes that the sweep froze,
+so they wait for the next change of the cell.
