@@ -43,6 +43,12 @@ xni5 n5 n4 vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; as xni1
 xrp run_b run vddq vddq sg13_hv_pmos w=1u l=0.5u ng=1
 xrn run_b run vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xstop n1 run_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; holds n1 below 0.35 v against the whole header current (vco-startup)
+* n3 and n5 are low while stopped and their pmos are off, so these hold them against no current.
+* With n1 alone held the ring keeps a loop of high gain through xpi1, and the operating point
+* from zero fell back in 8 of 60 mismatch samples on the drawn core. Cut at three nodes, with
+* the supplies held below, it fell back in 0 to 4 of 328 runs on three draws (operating points).
+xstop3 n3 run_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; as xstop, 0.6 % lower f_mid for its drain on n3 (vco-startup)
+xstop5 n5 run_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; as xstop3
 
 * output buffer
 * The buffer runs from its own supply vpb, because on vp its crowbar charge moved the gain
@@ -50,6 +56,13 @@ xstop n1 run_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; holds n1 below 0.35 v aga
 xpbh1 vpb itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; two copies of xpd hold vpb at 1.9 to 2.3 v (vco-startup)
 xpbh2 vpb itrim vddq vddq sg13_hv_pmos w=8u l=2u ng=1 ; as xpbh1
 xdb vpb vss cap_cmim w=20u l=20u ; 600 ff carries the down-shifter's charge on each rising edge of osc
+* While stopped the buffer draws nothing, so vpb would rest at vddq and fall for 50 ns after the
+* start, and the gate charge of xpb that n5 sees would move the ring's period with it. xsw ties
+* vpb to vp and xsl with xsd takes the current of both near the running level of vp, so the
+* period holds from the first edge (vco-startup). All three are off while the ring runs.
+xsw vpb run vp vddq sg13_hv_pmos w=4u l=0.5u ng=1 ; 1u left vpb 0.5 v above vp, 4u holds it 0.15 to 0.19 v above (vco-startup)
+xsl vp run_b nl vss sg13_hv_nmos w=1u l=0.6u ng=1 ; switch of the stopped load
+xsd nl nl vss vss sg13_hv_nmos w=1u l=1u ng=1 ; holds vp within 25 mv of its running level, 2u/1u pulled it 0.1 v low (vco-startup)
 xpb buf n5 vpb vddq sg13_hv_pmos w=2u l=0.5u ng=1
 xnb buf n5 vss vss sg13_hv_nmos w=3u l=0.6u ng=1 ; wider than xpb for a 51 to 58 % duty at vco (vco-mismatch)
 xpo osc buf vpb vddq sg13_hv_pmos w=4u l=0.5u ng=2

@@ -32,9 +32,14 @@ VCO = {
     "xrp": ("p", 1, 0.5, 1),
     "xrn": ("n", 0.5, 0.6, 1),
     "xstop": ("n", 1, 0.6, 1),
+    "xstop3": ("n", 1, 0.6, 1),
+    "xstop5": ("n", 1, 0.6, 1),
     "xpbh1": ("p", 8, 2, 1),
     "xpbh2": ("p", 8, 2, 1),
     "xdb": (20, 20),
+    "xsw": ("p", 4, 0.5, 1),
+    "xsl": ("n", 1, 0.6, 1),
+    "xsd": ("n", 1, 1, 1),
     "xpb": ("p", 2, 0.5, 1),
     "xnb": ("n", 3, 0.6, 1),
     "xpo": ("p", 4, 0.5, 2),
@@ -285,13 +290,15 @@ TRACK_A, TRACK_B = -0.45, -1.1
 
 
 def ring(clear):
-    """Run inverter, stop switch, five stages, output buffer and its supply in one well and guard ring.
+    """Run inverter, stop switches, five stages, output buffer, its supply and the stopped load in one
+    well and guard ring.
 
     Columns run from the run inverter (column 0, next to the core axis) to the output buffer, with
     the buffer's two supply devices beyond it. Every inverter's pmos sits above the gap and its nmos
     below, drains on one metal1 strip across the gap, where each stage's gate contact meets the
-    previous output on metal2. The buffer's cap sits outside the guard ring, and the wires to the
-    array leave in metal3 beyond it, no nearer the axis than clear.
+    previous output on metal2. The stop switches sit under stages 1, 3 and 5, xsw over the output
+    inverter and the stopped load under the supply devices. The buffer's cap sits outside the guard
+    ring, and the wires to the array leave in metal3 beyond it, no nearer the axis than clear.
     """
     cell = layout.create_cell("ring")
     columns = [("xrp", "xrn")] + [("xpi", "xni")] * 5 + [("xpb", "xnb"), ("xpo", "xno")]
@@ -326,18 +333,38 @@ def ring(clear):
     x_end = headers[-1].right
     ps_top = max(device.top for device in pmos + headers)
 
-    # stop switch under the run inverter: gate on run_b, drain to n1
+    # stop switches under stages 1, 3 and 5, drains on the stage drains, gates on run_b below
     rp, rn = pmos[0], nmos[0]
-    stop_l = VCO["xstop"][2]
-    stop = Mos(cell, VCO["xstop"], rn.strip(0) - 0.34 - stop_l / 2, rn.y - 0.9 - VCO["xstop"][1])
-    stop_pad = stop.gate_bar("top", at=rn.strip(0))
-    box(cell, "m1", rn.strip(0) - 0.08, stop_pad[1], rn.strip(0) + 0.08, rn.y)
-    stop_y = stop.y + stop.finger / 2
-    stop.tap_via(1, stop_y, along="none")
-    n1 = nmos[1].strip(1)
-    via(cell, n1, stop_y, "m1", "m2", "none")
-    wire(cell, "m2", stop.strip(1), stop_y, n1, stop_y)
-    ns_y = min(device.y for device in nmos + [stop])
+    stops, gates = [], []
+    for name, column in (("xstop", 1), ("xstop3", 3), ("xstop5", 5)):
+        stage = nmos[column]
+        if VCO[name][2] != stage.l:
+            fail(f"layout: {name} and the stage over it differ in length")
+        stop = Mos(cell, VCO[name], stage.x, stage.y - 0.9 - VCO[name][1])
+        stop.extend(1, stage.y)
+        stops.append(stop)
+        gates.append(stop.gate_bar("bottom"))
+    run_b_y = min(y for x, y in gates)
+    for x, y in gates:
+        via(cell, x, y, "m1", "m2", "none")
+        wire(cell, "m2", x, y, x, run_b_y)
+    rn.extend(0, run_b_y)
+    via(cell, rn.strip(0), run_b_y, "m1", "m2", "none")
+
+    # stopped load under the buffer supply: xsl from vp to nl, xsd a diode from nl to vss
+    drop = snap(headers[0].x - 0.4)
+    load = Mos(cell, VCO["xsl"], drop - 0.15, -GAP - VCO["xsl"][1] / VCO["xsl"][3])
+    diode = Mos(cell, VCO["xsd"], load.right + 0.7, -GAP - VCO["xsd"][1] / VCO["xsd"][3])
+    nl_x, nl_y = diode.gate_bar("top")
+    for device, index in ((load, 0), (load, 1), (diode, 0)):
+        device.extend(index, nl_y)
+    wire(cell, "m1", load.strip(1), nl_y, nl_x, nl_y)
+    via(cell, drop, nl_y, "m1", "m3")
+    x, y = load.gate_bar("bottom")
+    via(cell, x, y, "m1", "m2", "none")
+    wire(cell, "m2", x, y, x, run_b_y)
+    wire(cell, "m2", rn.strip(0), run_b_y, x, run_b_y)
+    ns_y = min(device.y for device in nmos + stops)
 
     # ring and buffer wiring on the two tracks
     for column in range(1, 7):
@@ -355,7 +382,7 @@ def ring(clear):
     tie_y = vp_y + 0.6
     tap(cell, "n", 0, tie_y, x_end, tie_y + 0.4)
     box(cell, "nwell", -0.62, pmos[0].y - 0.62, x_end + 0.62, tie_y + 1.02)
-    guard_bottom = ns_y - 1.0
+    guard_bottom = ns_y - 1.2
     guard_top = tie_y + 1.7
     tap(cell, "p", -1.64, guard_bottom, x_end + 1.7, guard_bottom + 0.4)
     tap(cell, "p", -1.64, guard_top, x_end + 1.7, guard_top + 0.4)
@@ -364,7 +391,7 @@ def ring(clear):
     box(cell, "psd", pmos[0].x - 0.18, pmos[0].y - 0.4, x_end + 0.18, ps_top + 0.4)
     for device, index in [(rp, 1)] + [(header, 0) for header in headers]:
         device.extend(index, tie_y)
-    sources_down = [(rn, 1), (stop, 0)] + [(device, 0) for device in nmos[1:]]
+    sources_down = [(rn, 1), (diode, 1)] + [(device, 0) for device in nmos[1:] + stops]
     for device, index in sources_down:
         device.extend(index, guard_bottom + 0.4)
 
@@ -412,6 +439,18 @@ def ring(clear):
     via(cell, top_plate, vpb_y, "m2", "tm1")
     box(cell, "tm1", top_plate - 0.82, vpb_y - 0.82, cap_x + 1.0, vpb_y + 0.82)
 
+    # xsw over the output inverter, source up to vp, drain down to vpb; vp on down to xsl
+    kind, w, l, ng = VCO["xsw"]
+    switch = Mos(cell, VCO["xsw"], headers[0].x - 0.8 - (ng * (l + 0.38) + 0.3), vpb_y + 0.6)
+    if switch.top > vp_y - 1.0:
+        fail("layout: xsw reaches the vp bus")
+    switch.extend(0, vp_y)
+    via(cell, switch.strip(0), vp_y, "m1", "m2", "x")
+    switch.extend(1, vpb_y)
+    via(cell, switch.strip(1), vpb_y, "m1", "m2", "none")
+    wire(cell, "m3", drop, vp_y, drop, nl_y)
+    via(cell, drop, vp_y, "m2", "m3", "none")
+
     # itrim: supply device gates below them, out under the cap
     gates = [header.gate_bar("bottom") for header in headers]
     for x, y in gates:
@@ -420,10 +459,16 @@ def ring(clear):
     wire(cell, "m2", gates[0][0], itrim_y, itrim_x, itrim_y)
     via(cell, itrim_x, itrim_y, "m2", "m3", "none")
 
-    # run from below, osc down to the same level
+    # run from below, on to the gate of xsw over the vddq rail; osc down to the same level
     run = pads[0]
     via(cell, run[0], run[1], "m2", "m3", "none")
-    wire(cell, "m3", run[0], run[1], run[0], guard_bottom - 1.0)
+    wire(cell, "m3", run[0], vddq_y, run[0], guard_bottom - 1.0)
+    # the contact sits off the gate's centre to keep clear of the source strip that rises past it
+    x, y = switch.gate_bar("top", at=switch.gate(0)[1] - 0.2)
+    via(cell, x, y, "m1", "m2", "none")
+    via(cell, x, y, "m2", "m3")
+    wire(cell, "m3", x, y, x, vddq_y)
+    wire(cell, "m3", run[0], vddq_y, x, vddq_y)
     osc = nmos[7].strip(1)
     via(cell, osc, TRACK_A, "m1", "m3")
     wire(cell, "m3", osc, TRACK_A, osc, guard_bottom - 1.0)

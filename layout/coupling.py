@@ -1,8 +1,8 @@
 import sys
 
 RING_NODES = ["n1", "n2", "n3", "n4", "n5", "buf"]
-# ring and buffer supplies, which a ring drawn before the shared supply does not have
-SUPPLY_NODES = ["vp", "vpb"]
+# groups that older rings lack: the ring and buffer supplies, and the node of the stopped load
+OPTIONAL_NODES = [["vp", "vpb"], ["nl"]]
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
 
 
@@ -72,24 +72,25 @@ def worst(rows):
     return max(rows, key=lambda row: row[2])
 
 
-def supplies(capacitors):
-    """SUPPLY_NODES when the netlist has any of them, and then all of them must be there."""
+def present(capacitors, group):
+    """group when the netlist has any of its nodes, and then all of them must be there."""
     nets = {net for first, second, _ in capacitors for net in (first, second)}
-    if any(f"xv{side}_{node}" in nets for side in "ab" for node in SUPPLY_NODES):
-        return SUPPLY_NODES
+    if any(f"xv{side}_{node}" in nets for side in "ab" for node in group):
+        return group
     return []
 
 
 def main(path):
     try:
         capacitors = read_capacitors(path)
-        extra = supplies(capacitors)
-        rows = ring_table(capacitors, RING_NODES + extra)
+        groups = [present(capacitors, group) for group in OPTIONAL_NODES]
+        rows = ring_table(capacitors, RING_NODES + [node for group in groups for node in group])
     except NetlistError as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 1
-    if not extra:
-        print(f"coupling: no {' or '.join(SUPPLY_NODES)} in {path}, ring nodes only")
+    for group, found in zip(OPTIONAL_NODES, groups):
+        if not found:
+            print(f"coupling: no {' or '.join(group)} in {path}")
     print(f"{'node':10s} {'wiring_ff':>10s} {'other_channel_ff':>17s}")
     for net, farads, crossing in rows:
         print(f"{net:10s} {farads * 1e15:10.3f} {crossing * 1e15:17.4f}")

@@ -76,18 +76,30 @@ xafe rail cal_lo cal_hi samp samp sel_rail sel_lo sel_hi t0 t1 t2 t3 t4 half rst
 * A 1 Tohm shunt on every node lets the operating point of some mismatch samples converge at
 * slow_cold, where nodes held only by off devices leak next to nothing; without it ngspice
 * falls back to a transient operating point. It draws 1 pA per volt.
-.options rshunt=1e12
-
+.options rshunt={rshunt}
+{nodeset}
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save vco_a vco_b
-tran 20p {stop_ns:.1f}n
-wrdata {stem}.data v(vco_a) v(vco_b)
+{analysis}
 .endc
 .end
 """
+
+RSHUNT = 1e12
+
+TRANSIENT = """set wr_singlescale
+set wr_vecnames
+save vco_a vco_b
+tran 20p {stop_ns:.1f}n
+wrdata {stem}.data v(vco_a) v(vco_b)"""
+
+# Starting points for a run whose operating point ngspice reached only by its transient
+# fallback: the same deck with a stronger shunt, solved alone. Newton must then converge on the
+# deck itself from the node set, so the shunts never reach a result.
+START_RSHUNTS = (1e10, 1e11)
+
+OPERATING_POINT = """op
+print all"""
 
 
 def volts(level):
@@ -159,12 +171,14 @@ def code_sources(code):
     return "\n".join(f"vt{bit} t{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(calibration.CODE_BITS))
 
 
-def deck(corner, stem, code, sources, stop_ns, mid=False):
+def deck(corner, stem, code, sources, stop_ns, mid=False, nodeset="", rshunt=RSHUNT, transient=True):
+    analysis = TRANSIENT.format(stop_ns=stop_ns, stem=stem) if transient else OPERATING_POINT
     return DECK.format(
         stem=stem, header=corner["SIGNOFF_HEADER"], netlist=corner["SIGNOFF_NETLIST"], afe=AFE,
         rail=RAIL, cal_hi=CAL_HI, code_sources=code_sources(code), level=pwl(sources["level"]),
         sel_hi="{vdd}" if mid else "0",
-        half=pwl(sources["half"], "vdd"), samp=pwl(sources["samp"], "vddq"), stop_ns=stop_ns)
+        half=pwl(sources["half"], "vdd"), samp=pwl(sources["samp"], "vddq"),
+        rshunt=f"{rshunt:g}", nodeset=f".include {nodeset}\n" if nodeset else "", analysis=analysis)
 
 
 def read_waveforms(path):
@@ -199,20 +213,26 @@ def frequency(crossings, start, end):
 class Sample:
     """Both channels of one mismatch sample; every run has the same netlist, so the same draw."""
 
-    def __init__(self, corner, run=spice.run):
+    def __init__(self, corner, run=spice.run, starting_point=spice.starting_point):
         self.corner = corner
         self.folder = Path(corner["SIGNOFF_DIR"])
         self.threshold = float(corner["SIGNOFF_VDD"]) / 2
         self.run = run
+        self.starting_point = starting_point
         self.results = {}
         self.frequency_a = None
         self.largest_move = 0.0
+        self.restarts = []
 
     def simulate(self, code, points):
         windows, sources = schedule(points)
         mid = points[0][0] == MID
         stem = f"offset_c{code}_h{int(points[0][1])}" + ("_mid" if mid else "")
-        self.run(deck(self.corner, stem, code, sources, windows[-1].end_ns + 0.5, mid), self.folder, stem, [])
+        stop_ns = windows[-1].end_ns + 0.5
+        try:
+            self.run(deck(self.corner, stem, code, sources, stop_ns, mid), self.folder, stem, [])
+        except spice.OperatingPointError as failure:
+            self.restart(stem, code, sources, stop_ns, mid, failure)
         times, vco_a, vco_b = read_waveforms(self.folder / f"{stem}.data")
         rising_a = waveform.rising_crossings(times, vco_a, self.threshold)
         rising_b = waveform.rising_crossings(times, vco_b, self.threshold)
@@ -222,6 +242,25 @@ class Sample:
             self.results[code, key(window.level), window.half] = pair
             if mid:
                 self.check_same_a(pair[0])
+
+    def restart(self, stem, code, sources, stop_ns, mid, failure):
+        """Run the deck again from a node set, taken from the deck solved with a stronger shunt."""
+        errors = [str(failure)]
+        for rshunt in START_RSHUNTS:
+            start = f"{stem}_start_{rshunt:.0e}"
+            try:
+                voltages = self.starting_point(
+                    deck(self.corner, start, code, sources, stop_ns, mid, rshunt=rshunt, transient=False),
+                    self.folder, start)
+                Path(self.folder, f"{stem}.nodeset").write_text(spice.nodeset(voltages))
+                self.run(deck(self.corner, stem, code, sources, stop_ns, mid, nodeset=f"{stem}.nodeset"),
+                         self.folder, stem, [])
+            except spice.SimulationError as error:
+                errors.append(str(error))
+                continue
+            self.restarts.append(stem)
+            return
+        raise spice.SimulationError("no operating point from zero or a node set: " + "; ".join(errors))
 
     def frequencies(self, code, half, level=MID):
         if (code, key(level), half) not in self.results:
@@ -349,6 +388,7 @@ def measure(sample, seed):
         "kvco_high_mhz_per_v": slopes[1.32] / 1e6,
         "f_a_mhz": sample.frequency_a / 1e6,
         "a_moved_ppm": sample.largest_move * 1e6,
+        "restarts": len(sample.restarts),
     }
     return figures, trace
 
@@ -358,7 +398,10 @@ def main():
     seed = int(corner["SIGNOFF_SEED"] or 1)
     spice.write_spiceinit(corner["SIGNOFF_DIR"])
 
-    figures, trace = measure(Sample(corner), seed)
+    sample = Sample(corner)
+    figures, trace = measure(sample, seed)
+    for stem in sample.restarts:
+        print(f"{stem}: operating point from a node set (Newton from zero fell back on a transient)")
     print("sequencer RTL in Icarus: same conversions, code and half as the search")
     for number, (visited, count_a, count_b) in enumerate(trace, 1):
         print(f"conversion {number}: code {visited:2d} count_a {count_a} count_b {count_b}")

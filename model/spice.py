@@ -10,10 +10,16 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # An initial condition on a missing node is only a warning in ngspice, and a transient
 # operating point leaves latches unproven: both void a run here.
 FAILURE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|on non-existent node|transient op started", re.I)
+OPERATING_POINT_FAILURE = re.compile(r"transient op started", re.I)
+NODE_VOLTAGE = re.compile(r"^\s*([A-Za-z0-9_.]+)\s*=\s*(\S+)\s*$")
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+class OperatingPointError(SimulationError):
+    """Newton, gmin and source stepping found no operating point, and ngspice fell back on a transient."""
 
 
 def environment():
@@ -62,17 +68,65 @@ def find_failures(text):
     return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
 
 
-def run(deck_text, folder, stem, names):
-    """Write and run one deck in folder; return its named figures."""
+def node_voltages(text):
+    """Node voltages from the 'name = value' lines of a print all after op.
+
+    Device-internal nodes and branch currents carry a '#' and are left out. A value that is not a
+    finite number, or a listing without nodes, is an error.
+    """
+    voltages = {}
+    for line in text.splitlines():
+        match = NODE_VOLTAGE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"node {match.group(1)} is not a number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"node {match.group(1)} is not finite: {line.strip()!r}")
+        voltages[match.group(1)] = value
+    if not voltages:
+        raise SimulationError("the operating point lists no node")
+    return voltages
+
+
+def nodeset(voltages):
+    return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(voltages.items()))
+
+
+def simulate(deck_text, folder, stem):
+    """Write and run one deck in folder; return ngspice's output and the log's path."""
     folder = Path(folder)
     deck = folder / f"{stem}.sp"
     log = folder / f"{stem}.log"
     deck.write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    log.write_text(output)
     if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-    failures = find_failures(result.stdout + result.stderr)
+        kind = OperatingPointError if OPERATING_POINT_FAILURE.search(output) else SimulationError
+        raise kind(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    return result.stdout, output, log
+
+
+def run(deck_text, folder, stem, names):
+    """Run one deck; return its named figures. An operating point that needed the fallback voids it."""
+    stdout, output, log = simulate(deck_text, folder, stem)
+    failures = find_failures(output)
     if failures:
-        raise SimulationError(f"ngspice reported {failures[0]!r} on {deck}; see {log}")
-    return parse_figures(result.stdout, names)
+        kind = OperatingPointError if OPERATING_POINT_FAILURE.search(output) else SimulationError
+        raise kind(f"ngspice reported {failures[0]!r} in {log}")
+    return parse_figures(stdout, names)
+
+
+def starting_point(deck_text, folder, stem):
+    """Node voltages of an op deck that prints all, however ngspice reached them.
+
+    They serve only as a node set, from which Newton must then converge on the deck itself.
+    """
+    stdout, _, log = simulate(deck_text, folder, stem)
+    try:
+        return node_voltages(stdout)
+    except SimulationError as failure:
+        raise SimulationError(f"{failure} in {log}") from None

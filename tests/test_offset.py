@@ -173,6 +173,7 @@ class LinearSample:
         self.frequency_a = None
         self.largest_move = 0.0
         self.runs = []
+        self.restarts = []
         self.folder = tempfile.mkdtemp(prefix="offset_")
 
     def simulate(self, code, points):
@@ -307,3 +308,72 @@ def test_a_search_that_parts_from_the_rtl_fails(monkeypatch):
     monkeypatch.setattr(calibration, "search", drifting)
     with pytest.raises(spice.SimulationError, match="sequencer RTL"):
         offset.measure(LinearSample(9.3), 3)
+
+
+def falling_back_run(frequency_a, frequency_b, failures):
+    """Stands for ngspice: the first runs fall back on a transient operating point, later ones converge."""
+    writer = writing_run(frequency_a, frequency_b)
+    decks = []
+
+    def run(deck_text, folder, stem, names):
+        decks.append(deck_text)
+        if len(decks) <= failures:
+            raise spice.OperatingPointError("ngspice reported 'Note: Transient op started'")
+        return writer(deck_text, folder, stem, names)
+
+    return run, decks
+
+
+def test_fallback_restarts_from_a_node_set_of_the_stronger_shunt(tmp_path):
+    run, decks = falling_back_run(250e6, 262e6, 1)
+    starts = []
+
+    def starting_point(deck_text, folder, stem):
+        starts.append(deck_text)
+        return {"xafe.xcore.xva_n1": 0.18, "xafe.xcore.xva_vp": 1.85}
+
+    sample = offset.Sample(corner(tmp_path), run, starting_point)
+    assert sample.frequencies(calibration.CODE_MID, False) == pytest.approx((250e6, 262e6), rel=1e-6)
+    assert sample.restarts == ["offset_c16_h0_mid"]
+    assert len(starts) == 1 and ".options rshunt=1e+10" in starts[0]
+    assert "\nop\nprint all\n" in starts[0] and "tran " not in starts[0]
+    assert ".options rshunt=1e+12" in decks[1] and ".include offset_c16_h0_mid.nodeset" in decks[1]
+    assert ".include offset_c16_h0_mid.nodeset" not in decks[0]
+    assert (tmp_path / "offset_c16_h0_mid.nodeset").read_text() == (
+        ".nodeset v(xafe.xcore.xva_n1)=0.18\n.nodeset v(xafe.xcore.xva_vp)=1.85\n")
+
+
+def test_second_shunt_is_tried_when_the_first_start_fails(tmp_path):
+    run, decks = falling_back_run(250e6, 262e6, 1)
+    shunts = []
+
+    def starting_point(deck_text, folder, stem):
+        shunts.append(deck_text.split(".options rshunt=")[1].split()[0])
+        if len(shunts) == 1:
+            raise spice.SimulationError("ngspice exited 1")
+        return {"vco_a": 0.0}
+
+    sample = offset.Sample(corner(tmp_path), run, starting_point)
+    sample.frequencies(calibration.CODE_MID, False)
+    assert shunts == ["1e+10", "1e+11"]
+    assert len(sample.restarts) == 1
+
+
+def test_fallback_from_every_start_fails(tmp_path):
+    run, decks = falling_back_run(250e6, 262e6, 3)
+    sample = offset.Sample(corner(tmp_path), run, lambda deck_text, folder, stem: {"vco_a": 0.0})
+    with pytest.raises(spice.SimulationError, match="node set"):
+        sample.frequencies(calibration.CODE_MID, False)
+    assert len(decks) == 3 and sample.restarts == []
+
+
+def test_other_failure_is_not_restarted(tmp_path):
+    def run(deck_text, folder, stem, names):
+        raise spice.SimulationError("ngspice reported 'doAnalyses: TRAN:  Timestep too small'")
+
+    def starting_point(deck_text, folder, stem):
+        raise AssertionError("no restart expected")
+
+    sample = offset.Sample(corner(tmp_path), run, starting_point)
+    with pytest.raises(spice.SimulationError, match="Timestep"):
+        sample.frequencies(calibration.CODE_MID, False)

@@ -7,8 +7,8 @@ explicitly. `make layout` writes build/gds/bosc_core.gds, and
 `make layout-picture` draws doc/core_layout.png from it. All device sizes sit in
 two tables at the top of the script, named as in cells/bosc_sampler.spice and
 cells/bosc_vco.spice, and must be copied there whenever those cells change. LVS
-reports any size that differs. The cell measures 117.01 um by 100.93 um
-(11810 um2). The header row of the matching array sets the width.
+reports any size that differs. The cell measures 117.01 um by 101.13 um
+(11833 um2). The header row of the matching array sets the width.
 
 .. image:: ../core_layout.png
 
@@ -68,15 +68,26 @@ both channels go up to vbp.
 Each ring is one cell in its own n-well and substrate guard ring, placed once and
 once mirrored, with a grounded shield (substrate tie, Metal1 to Metal3 at vss) on
 the axis between the two. The ring runs in eight columns 2.6 um apart: the run
-inverter with the stop switch under it next to the axis, the five stages, and the
-two output inverters. The two buffer supply devices xpbh1 and xpbh2 follow at the
-outer edge, inside the same well. In every column the pmos sits above a 1.6 um gap
-and the nmos below it, drains joined by one Metal1 strip across the gap, where the
-stage's gate contact meets the previous output on Metal2. The return from n5 to
-the first stage runs in Metal3. The ring pmos sources join vp on a Metal2 bus over
-the stages, and the buffer pmos sources and the supply device drains join vpb on a
-Metal2 bus over the short buffer devices. The supply device gates take itrim on a
-Metal2 wire under them.
+inverter next to the axis, the five stages, and the two output inverters. The two
+buffer supply devices xpbh1 and xpbh2 follow at the outer edge, inside the same
+well. In every column the pmos sits above a 1.6 um gap and the nmos below it,
+drains joined by one Metal1 strip across the gap, where the stage's gate contact
+meets the previous output on Metal2. The return from n5 to the first stage runs in
+Metal3. The ring pmos sources join vp on a Metal2 bus over the stages, and the
+buffer pmos sources and the supply device drains join vpb on a Metal2 bus over the
+short buffer devices. The supply device gates take itrim on a Metal2 wire under
+them.
+
+The devices that act only while the ring is stopped sit in the same cell. The stop
+switches xstop, xstop3 and xstop5 stand under stages 1, 3 and 5, in line with the
+stage's nmos, so that each drain meets its ring node through a 0.9 um Metal1 strip
+and each source shares the stage's source strip. Their gates take run_b on a Metal2
+wire under them, which the run inverter's output reaches by its own Metal1 strip.
+xsw stands in the well over the output inverters, its source on the vp bus above it
+and its drain on the vpb bus below it. vp drops in Metal3 between the output
+inverters and the supply devices to xsl, which stands with the diode xsd under the
+supply devices, outside the well. run continues from the ring's run input in Metal3
+up the axis side and along the vddq rail to the gate of xsw.
 
 The 20 um cap_cmim xdb of each channel sits beside its ring, outside the guard
 ring on the outer side. Its top plate meets vpb through a TopMetal1 link, and its
@@ -110,43 +121,47 @@ Checks and extracted figures
 ----------------------------
 
 `signoff run signoff/bosc_core.toml --only drc,lvs` reports no violation in the
-kit's DRC deck and an LVS match. `signoff extract signoff/bosc_core.toml
-bosc_core` writes the extracted netlist (capacitance only) to build/extracted/.
-`make core-parasitics` runs both and then layout/coupling.py, which prints each
-ring node's wiring capacitance and its capacitance to nets of the other channel.
-It lists vp and vpb as well wherever the netlist has them.
+kit's DRC deck and an LVS match of 86 devices and 15 ports. `signoff extract
+signoff/bosc_core.toml bosc_core` writes the extracted netlist (capacitance only)
+to build/extracted/. `make core-parasitics` runs both and then layout/coupling.py,
+which prints each ring node's wiring capacitance and its capacitance to nets of the
+other channel. It lists vp, vpb and nl as well wherever the netlist has them.
 
 From `make core-parasitics`, extracted layout:
 
 ===========  ============  ==========================
 Ring node    Wiring (fF)   To the other channel (fF)
 ===========  ============  ==========================
-n1           3.99          none
-n2 to n4     3.49 to 3.51  none
-n5           5.40          none
-buf          2.21          none
-vp           54.30, 52.52  1.25, 0.85
-vpb          8.12          none
+n1, n3       3.67, 3.68    none
+n2, n4       3.49, 3.50    none
+n5           5.57          none
+buf          2.22          none
+vp           55.91, 54.12  1.25, 0.85
+vpb          8.74          none
+nl           0.73          none
 ===========  ============  ==========================
 
-Where the two channels differ, A is given first. The ring nodes are larger than
-before because the stage devices are 8u and 4u wide. n1 carries the stop switch's
-drain wire and n5 the return wire. No capacitor in the extracted netlist joins
-n1 to n5, buf or vpb to a net of the other channel, while it keeps capacitors down
-to about 1 aF. vp is the exception. Its coupling comes from the header row, where
-every header half of one channel stands between two of the other. vp_a meets
-vp_b through 0.54 fF and itrim_b through 0.71 fF, and vp_b meets itrim_a through
-0.30 fF. The other couplings between the channels are on static nets of the array:
-0.46 fF between src_a and src_b, 0.27 fF from vctl_b to src_a and 0.23 fF between
-itrim_a and itrim_b. itrim_a carries 111.0 fF and itrim_b 90.6 fF, because A's
-itrim has a bus on each side of the pmos row.
+Where the two channels differ, A is given first. n1, n3 and n5 each carry a stop
+switch's drain strip, about 0.18 fF over n2 and n4, and n5 carries the return wire
+as well. n1 is 0.32 fF lower than with its stop switch under the run inverter,
+where its drain reached n1 by a Metal2 wire. vp gained 1.6 fF from the source of
+xsw, the drop to xsl and the run wire, and meets run through 0.51 fF and vpb
+through 0.44 fF. No capacitor in the extracted netlist joins n1 to n5, buf, vpb or
+nl to a net of the other channel, while it keeps capacitors down to about 1 aF. vp
+is the exception. Its coupling comes from the header row, where every header half
+of one channel stands between two of the other. vp_a meets vp_b through 0.54 fF and
+itrim_b through 0.71 fF, and vp_b meets itrim_a through 0.30 fF. The other
+couplings between the channels are on static nets of the array: 0.46 fF between
+src_a and src_b, 0.27 fF from vctl_b to src_a and 0.23 fF between itrim_a and
+itrim_b. itrim_a carries 110.7 fF and itrim_b 90.3 fF, because A's itrim has a bus
+on each side of the pmos row.
 
-Per channel the hold node carries 8.1 fF of wiring, 3.1 fF of it to in, mostly
+Per channel the hold node carries 8.0 fF of wiring, 3.1 fF of it to in, mostly
 between the switch's own interleaved Metal1 strips. in carries 7.1 fF and the
 switch gate 13.1 fF.
 
 `signoff run signoff/bosc_core.toml`, run whole on this drawing, gives SIGNOFF
-PASS: DRC without violation, LVS with 76 devices and 15 ports matched, the
+PASS: DRC without violation, LVS with 86 devices and 15 ports matched, the
 extraction, the tracking bench and the layout fault switch_well_vddq, which LVS
 catches as the switch's body moved from in_a to vddq. The tracking bench of this
 configuration (benches/core_tracking.sp, the tracking deck with the mux, level
@@ -205,9 +220,12 @@ The row tracking_wells holds the figure with the wells to at least 1 GHz at ever
 corner. These two columns come from the drawing before the present ring and were
 not rerun for it. The samplers and their wells did not change.
 
-The resolution bench (`signoff sim signoff/bosc.toml resolution --corner tt`,
-bosc_core from its extracted layout, and again with --schematic) and the pulling
-bench (`signoff sim signoff/bosc.toml pulling --corner tt`, extracted core) read:
+The resolution and pulling figures below come from the drawing before the stop
+switches on n3 and n5, xsw and the stopped load were added, and were not rerun on
+the present one. The resolution bench (`signoff sim signoff/bosc.toml resolution
+--corner tt`, bosc_core from its extracted layout, and again with --schematic) and
+the pulling bench (`signoff sim signoff/bosc.toml pulling --corner tt`, extracted
+core) read:
 
 =================  =========  =========
 Figure             Extracted  Schematic
@@ -239,7 +257,7 @@ other. The splits from -5 to +5 mV are -2.061, -1.055, -0.522, 0, +0.509, +1.066
 and +2.073 MHz about the 0 mV point. They are not compressed near zero, as a
 pull would compress them, and the split error of 3.76 % is the +1.25 mV point,
 0.02 MHz short of the bench's mean slope, which is taken from 1.195 to 1.205 V.
-Neither bench was run at slow_cold or fast_hot on this drawing.
+Neither bench was run at slow_cold or fast_hot.
 
 Failures met
 ------------
@@ -251,7 +269,8 @@ netlist that `signoff extract signoff/bosc_core.toml bosc_core` writes.
 
 - Minimum metal area (M1.d to M4.d). A lone 0.29 um via pad has 0.084 um2 against
   0.09 um2 on Metal1 and 0.144 um2 above. Pads that no wire covers are now
-  0.29 um by 0.52 um.
+  0.29 um by 0.52 um, and so is a pad that only a wire of another metal covers,
+  such as the Metal2 pad under the Metal3 run wire at the gate of xsw.
 - Well tie enclosure (NW.e1). A tie inside a thick-oxide n-well needs 0.62 um of
   well around it. Every well tie now draws its own well at that margin.
 - Metal2 notch (M2.b). Pads longer than the 0.29 um wire under them left 0.11 um
@@ -280,6 +299,9 @@ Open items
 
 The n-well junctions are missing from the extracted netlist, as above, so every
 bench on the extracted core other than tracking_wells runs without them.
+
+The resolution, pulling and tracking_wells benches have not been run on the
+drawing with the stop switches on n3 and n5, xsw and the stopped load.
 
 The hold-to-in coupling of 3.1 fF adds to the rail feedthrough in hold.
 

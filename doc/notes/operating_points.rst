@@ -158,7 +158,56 @@ rshunt 1e14                               15
 1 Mohm from each vpb to vss               16
 ========================================  ===================
 
-Each change left a different set of samples failing, so none is a fix and the cause
-is not found. vpb, the output buffer's supply, has no DC path while the rings are
-stopped and rests at vddq, which is the first suspect. The samples stay listed in
-signoff/pending until the cause is found and mended in the cell.
+Each change left a different set of samples failing, so none was a fix.
+
+Cause in the drawn ring
+-----------------------
+
+The first run of each of the 60 samples (code 16, mid path), solved as an operating
+point alone from copies of the CI run's decks, fell back in 8 of 60 with the
+extracted core and in none with the core on the schematic. With the seeds moved
+(a 9 appended to each), the two gave 8 and 0 of 60 again. Swapping parts of the two
+netlists placed the difference in the extracted VCO, and within it in the headers:
+the extraction gives each 8u/2u header as two 4u/2u devices, and the schematic with
+its headers split the same way failed in 6 and 8 of 60. With ng=2 on each header,
+the same drawn geometry as one instance, it failed in none.
+
+The failing points are sound. Newton started from the fallback's node voltages
+converges at once. What makes the path from zero fragile is the stopped ring.
+Only xstop holds n1 low, against xpi1, which carries the whole header current.
+The loop through the five stages then keeps a high gain, and the split headers'
+draws are enough to tip Newton off its path. A resistor of 10 Gohm from n3 and n5 of
+each ring to vss made the three failing decks that were tried converge, while the
+same resistors on n1, on n2 and n4, or on vp and vpb each left one of them on the
+fallback.
+
+Fix
+---
+
+xstop3 and xstop5 hold n3 and n5 low while run is low. Their pmos are then off, so
+they hold against no current and cut the loop at three nodes. In the stopped state
+xsw also ties vpb to vp, and xsl with the diode xsd takes the header current near
+the running level of vp, so no node of the ring hangs on a current source. The
+table counts the runs of all 60 samples' decks (328 runs, every code that the CI
+run's searches visited), solved as an operating point alone on the extracted core
+of commit d3f4a5d with the devices added to its netlist.
+
+================================================  ==========  ==========  ==========
+Netlist                                           CI seeds    7 appended  9 appended
+================================================  ==========  ==========  ==========
+as extracted                                      8 of 60     (not run)   8 of 60
+xstop3 and xstop5                                 1           5           2
+xstop3, xstop5, xsw, xsl and xsd                  0           4           0
+================================================  ==========  ==========  ==========
+
+The first row counts only the first run of each sample. The fix leaves about one
+run in a hundred on the fallback, and the failures gather in single samples, so the
+offset bench restarts those. When a run's operating point ended on the transient
+fallback, the bench solves the same deck as an operating point alone with rshunt
+at 10 Gohm (then 100 Gohm if that fails), writes its node voltages as a node set,
+and runs the deck again. Newton must converge on the deck itself from that start,
+and a run that still falls back stops the sample. The node set only picks the
+starting point, so the result is the deck's own operating point. The bench prints
+each restarted run and counts them as restarts. In a copy of the first run of
+tt sample 14, which fell back in the CI run, the restart converged without the
+fallback.

@@ -96,17 +96,20 @@ stop devices        0.01      0.01     0.03
 ===================== ======== ========= ========
 Pair, one sigma       tt       slow_cold fast_hot
 ===================== ======== ========= ========
-offset_mv             6.17     6.51      5.89
-gain_pct              0.42     0.42      0.44
-rail_mv               0.81     0.86      0.84
-f_mid_mhz             286      294       268
-Kvco 1.08, 1.32 MHz/V 374, 321 352, 308  387, 320
+offset_mv             6.19     6.48      6.00
+gain_pct              0.43     0.40      0.41
+rail_mv               0.83     0.87      0.83
+f_mid_mhz             284      292       266
+Kvco 1.08, 1.32 MHz/V 368, 319 347, 306  379, 319
 duty at vco, %        55       51        58
 ===================== ======== ========= ========
 
-The starved ring of trial K gave 7.84, 9.37 and 6.51 mV of pair offset, 1.43, 1.51
+The table is from the cell as it stands, with the stop devices on n3 and n5 and the
+stopped load (Start-up). Without them the same sweep gave 6.17, 6.51 and 5.89 mV of
+pair offset, 0.42, 0.42 and 0.44 % of gain and f_mid 286, 294 and 268 MHz. The
+starved ring of trial K gave 7.84, 9.37 and 6.51 mV of pair offset, 1.43, 1.51
 and 1.28 % of gain and 2.95, 3.01 and 2.70 mV over the rail at the same corners.
-The present cell draws 247.8 uA of vddq per channel at tt, bias included.
+The present cell draws 248.5 uA of vddq per channel at tt, bias included.
 
 xpd now sets two thirds of the gain variance, and it stays as it is because the
 trim DAC's step referred to hold depends on it. The untrimmed offset is led by the
@@ -204,22 +207,44 @@ Start-up
 
 `make -j3 vco-startup` runs sizing/vco_startup.sp on the same channel with hold at
 1.08 and 1.32 V, run low from the operating point and rising at 20 ns. While run is
-low, xstop holds n1 low and the whole header current flows through xpi1 and xstop,
-so vp stays within 20 mV of its running level. vpb has no load while stopped and
-rests at vddq.
+low, xstop, xstop3 and xstop5 hold n1, n3 and n5 low, xsw ties vpb to vp, and xsl with
+the diode xsd carries the header current of both supplies. vp then rests within
+25 mV of its running level and vpb 0.15 to 0.19 V above vp.
+
+The first table is from the ring before xstop3, xstop5, xsw, xsl and xsd were added,
+the second from the cell as it stands (both schematic, `make -j3 vco-startup`).
 
 =============================== ========== ========== ==========
 Figure, hold 1.08 and 1.32 V    tt         slow_cold  fast_hot
 =============================== ========== ========== ==========
 n1 while stopped, V             0.19, 0.30 0.18, 0.27 0.21, 0.34
-vp stopped, running, V          1.84, 1.83 1.87, 1.86 1.80, 1.79
+vp stopped, running at 1.08 V   1.84, 1.83 1.87, 1.86 1.80, 1.79
+vpb stopped, V                  3.30, 3.30 3.14, 3.14 3.47, 3.47
 vpb running, V                  2.01, 2.21 2.09, 2.25 1.90, 2.15
+vpb 50 ns after run, V          2.18, 2.33 2.20, 2.28 2.12, 2.32
 first vco edge after run, ns    2.8, 2.1   2.6, 2.1   3.1, 2.3
 ring period within 0.5 %, ns    22, 20     21, 19     24, 21
 vddq stopped, bias included, uA 175, 230   169, 220   178, 237
 =============================== ========== ========== ==========
 
-The system bench releases reset at 22 ns, and the sequencer enables the counters
-for the first conversion on the clock edge at 85 ns, so the ring has settled with
-more than 35 ns to spare. 50 ns after run rises vpb is still 0.03 to 0.22 V above
-its running level, which moves only the delay from n5 to vco and not its period.
+=============================== ========== ========== ==========
+Figure, hold 1.08 and 1.32 V    tt         slow_cold  fast_hot
+=============================== ========== ========== ==========
+n1 while stopped, V             0.16, 0.30 0.16, 0.28 0.18, 0.35
+vp stopped, running at 1.08 V   1.81, 1.83 1.85, 1.86 1.77, 1.79
+vpb stopped, V                  1.97, 2.15 2.00, 2.17 1.93, 2.15
+vpb running, V                  2.01, 2.22 2.09, 2.26 1.91, 2.16
+vpb 50 ns after run, V          2.00, 2.20 2.14, 2.32 1.90, 2.17
+first vco edge after run, ns    3.3, 2.4   3.1, 2.3   3.6, 2.6
+ring period within 0.5 %, ns    0, 0       0, 0       0, 0
+ring frequency, MHz             241, 324   252, 331   222, 306
+vddq stopped, bias included, uA 212, 285   207, 275   212, 291
+=============================== ========== ========== ==========
+
+Before, vpb fell from vddq for more than 50 ns after the start, and the gate charge
+of xpb that n5 sees moved the ring's period with it for about 20 ns. Now the period
+holds within 0.5 % from the first edge. The drains of xstop3 and xstop5 lower the
+frequency by 0.6 % (241.0 against 242.6 MHz at 1.08 V, tt). The stopped load draws
+35 to 55 uA more from vddq, only while reset holds the rings. The system bench
+releases reset at 22 ns, and the sequencer enables the counters for the first
+conversion on the clock edge at 85 ns.
