@@ -216,7 +216,13 @@ slow_cold. There both channels read 0.99 and 0.74 count below the model at the
 chain's first level, 1.08 V, and 0.67 and 1.05 count above it at 1.10 V, and B
 reads 0.14 to 0.50 count above it from 1.12 V up. The fit residuals stay small
 (held_fit_mv 0.26, vco_fit_mhz 0.33), so the chain and the fit runs disagree
-rather than the polynomial. The cause is not found. One candidate, not yet tested,
-is the buffer supply vpb, which rests at vddq while the rings are stopped and is
-still settling when the first levels are read (VCO matching, Start-up). The row
-stays in signoff/pending.
+rather than the polynomial.
+
+The cause was the start of the rings. While stopped, the buffer supply vpb rested at
+vddq, and for about 20 ns after the start it moved the ring's period through the
+gate charge of xpb, while the fit runs and the chain's first levels were read.
+With vpb tied to vp and the header current carried near the running level of vp
+while stopped (VCO matching, Start-up), the model bench at slow_cold on the
+redrawn core gives error_counts 0.549 counts, error_a_counts -0.189 and
+error_b_counts -0.549, with vco_fit_mhz 0.122 and held_fit_mv 0.266
+(`signoff sim signoff/bosc.toml model --corner slow_cold`, extracted core).

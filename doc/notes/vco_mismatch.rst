@@ -41,7 +41,7 @@ slow_cold and fast_hot side by side and writes build/sizing/vco_mismatch/CORNER.
 with the devices sorted by offset. One corner takes about 14 minutes on one core.
 The sweep takes every transistor and rppd of the follower and of the VCO cell from the
 cells themselves, and a trial cell runs in its own folder with MISMATCH_VCO and
-MISMATCH_RUN set on the make command line.
+VCO_MISMATCH_RUN set on the make command line.
 
 The deck drives one channel (bias, follower, VCO, down-shifter as load) from an
 ideal hold source at 1.08, 1.12, 1.20 and 1.32 V, 80 ns each, and measures the
