@@ -149,6 +149,37 @@ the spread is smaller and f_mid lies inside its band at every crossing. The
 highest frequency, 416 MHz at ss_passives_bcs, is inside the 450 MHz at which the
 counters are timed.
 
+Redrawn core
+------------
+
+`make crossings` was run once more on the core redrawn with the ring on its shared
+supply, the stop devices on n3 and n5 and the stopped load, with bosc_core from its
+extracted layout and the other blocks as schematics (`make crossings
+CROSSINGS_CORES=2`, which runs `signoff sim sizing/crossings.toml tracking droop
+resolution` at the four crossings and the three sizing decks).
+
+==================  ===================  ======  ======  ======  ======
+Figure              Row or target        ss_ch   ff_hl   ss_bcs  ff_wcs
+==================  ===================  ======  ======  ======  ======
+resolution_mv       <= 5 mV (row)        2.46    2.62    2.31    2.68
+kvco_mhz_per_v      >= 250 (target)      407     381     433     373
+f_mid_mhz           200 to 450 (target)  298     350     406     259
+f_low_mhz                                242     299     348     208
+f_high_mhz                               349     397     459     305
+bw_ghz              >= 1 GHz (row)       1.319   1.647   1.430   1.549
+droop_mv            <= 1 mV (row)        0.046   0.458   0.025   0.462
+trim step_mv        2.0 to 3.0 (target)  2.59    2.48    2.16    2.94
+==================  ===================  ======  ======  ======  ======
+
+Every row holds and f_mid lies inside its band at every crossing. The extracted
+ring runs 7 to 21 % faster than the schematic did, as at tt (VCO band, Band of the
+ring on a shared supply). The highest frequency, 459 MHz at 1.32 V and
+ss_passives_bcs, is inside the 600 MHz at which the flow times the VCO clocks and
+fills 1836 of the 4096 counts in 4 us, but it lies 2 % above the 450 MHz at which
+the down-shifter sweep was run. That sweep, at 450 MHz, gives a duty of 42 to 54 %
+and rise and fall times of 0.13 to 0.36 ns at the four crossings. The level
+shifter's third trial switches within 3.0 ns at every crossing.
+
 Changes since the first crossing runs
 -------------------------------------
 

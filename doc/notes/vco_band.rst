@@ -150,3 +150,9 @@ the likely cause; it was not traced further. The counters are timed at 450 MHz, 
 the miss costs no margin there, and the row stays in signoff/pending (vco_band_tt).
 Larger ring inverters would bring it back and move the sizes that the sweep froze,
 so they wait for the next change of the cell.
+
+With the stop devices on n3 and n5 and the stopped load added, the same bench on the
+core redrawn with them reads f_mid 333.8 MHz at tt, kvco_mhz_per_v 401.3 and
+resolution_mv 2.49 (`signoff sim signoff/bosc.toml resolution --corner tt`,
+extracted core). The two stop drains lower the band by 0.6 %, and f_mid stays
+3.8 MHz above its band.
