@@ -84,3 +84,35 @@ slow_cold  3       7            1             54           14          16
 The fast_hot samples with the 20 ps step are given in Residual at fast_hot with
 mismatch: 7 conversions and 1 count left in every sample. Every sample at every
 corner now meets the whole circuit's rows.
+
+Ring on a shared supply
+-----------------------
+
+`make system-mismatch MISMATCH_CORES=5` was run once on the core redrawn with the
+ring on its shared supply, the stop devices on n3 and n5 and the stopped load
+(extracted core). It ran beside the clean-clone CI run, so the machine carried
+about 13 simulations on 8 cores. Four of the nine whole-circuit runs, all three at
+fast_hot and the third at slow_cold, had not finished within signoff's 25 minute
+time-out and gave no figure. The offset bench finished all nine samples.
+
+=========  ======  ===========  ============  ===========  ==========  ============
+Corner     Sample  Conversions  Left (count)  Step counts  Code, whole Code, offset
+                                                           circuit     bench
+=========  ======  ===========  ============  ===========  ==========  ============
+tt         1       7            1             39.5         14          13, half high
+tt         2       7            0             39.5         18          18, half high
+tt         3       7            0             39.5         18          18, half high
+slow_cold  1       7            1             38           14          14
+slow_cold  2       7            0             38.5         18          19, half high
+slow_cold  3       time-out                                            19
+fast_hot   1       time-out                                            12
+fast_hot   2       time-out                                            18
+fast_hot   3       time-out                                            17
+=========  ======  ===========  ============  ===========  ==========  ============
+
+Each whole-circuit code lies within one step of the offset bench's code, and every
+run that finished meets the whole circuit's rows. The step counts of about 39
+match the sign-off runs of the same bench without mismatch on the ring's shared
+supply (39, 37.5 and 40 at tt, slow_cold and fast_hot in the clean-clone CI run at
+commit d3f4a5d), against about 70 with the starved ring, and stay above the row's
+20 counts.
