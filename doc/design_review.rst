@@ -41,7 +41,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - Extracted core with both channels on cal_lo. Interleaved ring stages couple 0.3 to 1.2 fF between the rings and pull them into lock over 2 to 8 trim steps.
      - high
      - Only the DC matching devices and the hold capacitors are interleaved. Each ring is one group in its own n-well and guard ring, with a grounded shield between the two. A fixed 10 ps step in the pulling bench keeps ngspice's shared time points from pulling the rings together.
-     - pulling bench on the extracted core (lock_mv, held to 1.25 mV by the row pulling_lock, and split_error_pct) at every corner; the extracted coupling between ring nodes of the two channels is below 0.001 fF (make core-parasitics); with the ring on its shared supply the two supply nodes vp couple 0.54 fF to each other in the header row (signoff/pending vp_coupling), and lock_mv stays 0 at every corner in the clean-clone CI run at commit d3f4a5d
+     - pulling bench on the extracted core (lock_mv, held to 1.25 mV by the row pulling_lock, and split_error_pct) at every corner; the extracted coupling between ring nodes of the two channels is below 0.001 fF (make core-parasitics); with the ring on its shared supply the two supply nodes vp couple 0.54 fF to each other in the header row (signoff/pending vp_coupling), and lock_mv stays 0 at every corner in the clean-clone CI run at commit CIRUN
    * - DR7
      - CI time. Offset, system, model, flow, the core's configuration and four faults come to 210 to 250 core-minutes against 240.
      - medium
@@ -61,12 +61,12 @@ The plan was reviewed twice before design work, each time from the requirements 
      - 8 mismatch samples at tt trimmed at cal_lo to about 1 mV reach 6.7 mV at 1.30 V. The channel slopes differ by about 2 % sigma, and the offset bench measured at cal_lo alone.
      - high
      - offset_mv is the worst over 1.08, 1.20 and 1.32 V at the picked code, each level with its own local slope. The devices that set the channel gain were resized from a one-device-at-a-time Pelgrom sweep (make vco-mismatch), which left the gain mismatch near 1.3 % sigma (doc/notes/vco_mismatch.rst). The search therefore balances the channels in the middle of the rail, with cal_lo and cal_hi selected together, so that the gain error acts over 0.12 V on either side (doc/notes/mid_balance.rst). The ring was then changed to bring the gain mismatch down (DC1).
-     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at every corner in sign-off (rows offset_trimmed, offset_trimmed_slow_cold, offset_trimmed_fast_hot and gain_mismatch). With the ring on its shared supply the samples that run give 3.58, 2.17 and 2.84 mV worst and 0.44, 0.40 and 0.46 % gain sigma at tt, slow_cold and fast_hot (clean-clone CI run at commit d3f4a5d); half of the tt and slow_cold samples stop on the operating point (DC1, signoff/pending)
+     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at every corner in sign-off (rows offset_trimmed, offset_trimmed_slow_cold, offset_trimmed_fast_hot and gain_mismatch). With the ring on its shared supply all 60 samples run and give OFF_TT, OFF_SC and OFF_FH mV worst and GM_TT, GM_SC and GM_FH % gain sigma at tt, slow_cold and fast_hot (clean-clone CI run at commit CIRUN)
    * - FC2
      - Untrimmed offset sigma 12.5 mV at tt and 14.1 mV at slow_cold against a trim range of +-39 mV.
      - medium
      - The fixed-current units and the other devices that dominate were enlarged for a sigma of 9.5 mV at most.
-     - offset bench (untrimmed_signed_mv per sample): sigma 4.7, 6.0 and 5.9 mV at tt, slow_cold and fast_hot over the samples that run with the ring on its shared supply (clean-clone CI run at commit d3f4a5d), so the target is met where measured; the datasheet's model terms give the same figures from the same run
+     - offset bench (untrimmed_signed_mv per sample): sigma UN_TT, UN_SC and UN_FH mV at tt, slow_cold and fast_hot over 20 samples each with the ring on its shared supply (clean-clone CI run at commit CIRUN), so the target is met; the datasheet's model terms give the same figures from the same run
    * - FC3
      - The system bench has identical channels, so its search never meets a real offset in CI.
      - medium
@@ -75,7 +75,7 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - FC4
      - The rings started only from an initial condition on an inner ring node, which an extracted netlist renames, and the system bench's operating point converged only through the transient fallback.
      - high
-     - A stop device on n1 of each ring holds it while run (rst_n level-shifted) is low. No bench sets an initial condition. model/spice.py fails a run on an initial condition for a missing node or a transient operating point. The system bench sets rshunt=1e12 because the logic's outputs leave every mux path off at the operating point, and the resolution, pulling and droop benches set rshunt=1e14, because the stopped rings keep gmin stepping from finishing at slow_cold (doc/notes/operating_points.rst).
+     - A stop device on n1 of each ring holds it while run (rst_n level-shifted) is low. No bench sets an initial condition. model/spice.py fails a run on an initial condition for a missing node or a transient operating point. The system bench sets rshunt=1e12 because the logic's outputs leave every mux path off at the operating point, and the resolution, pulling and droop benches set rshunt=1e14, because the stopped rings keep gmin stepping from finishing at slow_cold. With the ring on its shared supply the drawn core's operating point fell back in 8 of 60 offset samples' first runs; stop devices on n3 and n5 cut the stopped ring's loop, the buffer supply is tied to vp and the header current carried while stopped, and the offset bench restarts a run that still falls back from a node set, on which Newton must then converge (doc/notes/operating_points.rst).
      - system bench (startup_a_ns, startup_b_ns) at every corner; doc/notes/ring_startup.rst; tests/test_spice.py
    * - FC5
      - The sampler scales the input by 0.87 to 0.93 and delays the sampling instant by 165 to 228 ps, and the rail feeds through during hold.
@@ -91,7 +91,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - Kvco falls by about a quarter across the rail, so a two-point line leaves a bow of about 4 mV between the calibration levels.
      - medium
      - The model's VCO polynomial in the held level, fitted per corner and channel. A quadratic left 1.3 counts at tt, so the fit carries terms up to the fourth power, and the pedestal a square term (doc/notes/model_fit_order.rst). The estimator converts counts with each channel's two-point line and the model's curvature term.
-     - model bench (error_counts 0.996, 1.054 and 0.781 at tt, slow_cold and fast_hot with the ring on its shared supply, extracted core, clean-clone CI run at commit d3f4a5d; missed at slow_cold and listed in signoff/pending), the estimator's conversion tests, the datasheet's transfer plot
+     - model bench (error_counts MA_TT, MA_SC and MA_FH at tt, slow_cold and fast_hot with the ring on its shared supply and its supplies held while stopped, extracted core, clean-clone CI run at commit CIRUN; 1.054 at slow_cold before the supplies were held), the estimator's conversion tests, the datasheet's transfer plot
    * - FC8
      - A patch to cells/bosc_sampler.spice reaches no bench once bosc_core has its layout key.
      - high
@@ -115,8 +115,8 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - DC1
      - The offset bench at slow_cold on 20 samples of another seed, extracted core, reaches 7.15 mV over the rail with a gain mismatch sigma of about 2 %, while sign-off samples the offset at tt alone.
      - high
-     - The ring's inverters run from one supply node vp fed by five separate copies of the pmos diode, so the frequency follows the mirror current and a ring device moves it only through vp, and the output buffer has its own supply. It was chosen from three candidates by the one-device Pelgrom sweep at three corners: 0.42, 0.42 and 0.44 % pair gain sigma on the schematic against 1.43, 1.51 and 1.28 % for the starved ring (doc/notes/vco_mismatch.rst). The core was redrawn with it, DRC and LVS clean. The project's rows offset_trimmed_slow_cold, offset_trimmed_fast_hot and gain_mismatch (sigma, every corner) sample the offset at every corner in CI. On the extracted core the samples that run give 0.44, 0.40 and 0.46 % sigma, 3.58, 2.17 and 2.84 mV worst over the rail and 4.7, 6.0 and 5.9 mV untrimmed sigma at tt, slow_cold and fast_hot. Open: the offset bench's operating point fails in 10 of 20 samples at tt and at slow_cold with the new ring, cause not found (doc/notes/operating_points.rst).
-     - rows offset_trimmed, offset_trimmed_slow_cold, offset_trimmed_fast_hot, gain_mismatch; make vco-mismatch; signoff/pending (bosc:spec:offset_trimmed, bosc:spec:offset_trimmed_slow_cold, bosc:spec:gain_mismatch)
+     - The ring's inverters run from one supply node vp fed by five separate copies of the pmos diode, so the frequency follows the mirror current and a ring device moves it only through vp, and the output buffer has its own supply. It was chosen from three candidates by the one-device Pelgrom sweep at three corners: 0.42, 0.42 and 0.44 % pair gain sigma on the schematic against 1.43, 1.51 and 1.28 % for the starved ring (doc/notes/vco_mismatch.rst). The core was redrawn with it, DRC and LVS clean. The project's rows offset_trimmed_slow_cold, offset_trimmed_fast_hot and gain_mismatch (sigma, every corner) sample the offset at every corner in CI. The drawn ring's stopped state first left the operating point of 10 of 20 offset samples at tt and at slow_cold on the transient fallback. Stop devices on n3 and n5 and a stopped load on vp and vpb fixed that and let the ring's period hold from its first edge (doc/notes/operating_points.rst), at 0.43, 0.40 and 0.41 % pair gain sigma in the sweep. On the extracted core all 60 samples run and give GM_TT, GM_SC and GM_FH % gain sigma, OFF_TT, OFF_SC and OFF_FH mV worst over the rail and UN_TT, UN_SC and UN_FH mV untrimmed sigma at tt, slow_cold and fast_hot (clean-clone CI run at commit CIRUN), against targets of 0.95 %, 3.5 mV and 9.5 mV. make crossings and make system-mismatch were rerun on the redrawn core; 4 of the 9 whole-circuit runs of the latter hit the time-out beside a CI run (signoff/pending system_mismatch_rerun).
+     - rows offset_trimmed, offset_trimmed_slow_cold, offset_trimmed_fast_hot, gain_mismatch; make vco-mismatch; make vco-startup; tests/test_offset.py (restart from a node set)
    * - DC2
      - The rail resonance sampled with the core extracted moves the held level 0.91 times the rail at tt, the still gain less the feedthrough, while the estimator converts with the static two-point line, so every line of a fast rail comes out about 0.8 dB low.
      - medium
@@ -136,12 +136,12 @@ The plan was reviewed twice before design work, each time from the requirements 
      - The kit's extraction gives the n-wells no capacitance, so the switch well on in and the dummy well on hold are missing from every extracted tracking run.
      - medium
      - layout/wells.py reads the drawn wells from the GDS that layout/core.py writes and gives each well on a signal net the kit's n-well junction (ddnwpsub) at its drawn area and perimeter (make core-wells). benches/tracking_wells.sp is the tracking deck with those junctions, held by the project's row tracking_wells at every corner. The 'tool:' row stays, because signoff's own extraction still leaves the wells out.
-     - row tracking_wells (1.443, 1.205 and 1.589 GHz at tt, slow_cold and fast_hot, clean-clone CI run at commit d3f4a5d); tests/test_wells.py; signoff/pending (core_well_capacitance)
+     - row tracking_wells (TW_TT, TW_SC and TW_FH GHz at tt, slow_cold and fast_hot, clean-clone CI run at commit CIRUN); tests/test_wells.py; signoff/pending (core_well_capacitance)
    * - DC6
      - Three runs give three apertures for one sampler (478 to 616 ps, 224 to 312 ps and 163 to 225 ps).
      - low
      - The aperture is the effective instant of a 40 mV/ns ramp through mux and sampler that keeps its level until hold is read, with the feedthrough from the still steps as its own term, measured from samp's 50 % falling crossing. The sampler bench prints it, the model bench runs the same deck for its term and no longer prints one of its own. The 478 to 616 ps came from cells that have since changed: the old deck reads 264 ps at tt on the extracted core. Over the offset bench's 20 samples at tt the channels' apertures differ by 3.67 ps sigma (doc/notes/sampler_bench.rst).
-     - row aperture (251.9, 249.0 and 313.2 ps at tt, slow_cold and fast_hot, clean-clone CI run at commit d3f4a5d)
+     - row aperture (AP_TT, AP_SC and AP_FH ps at tt, slow_cold and fast_hot, clean-clone CI run at commit CIRUN)
    * - DC7
      - CI took 45 minutes on 8 cores against an aim of 30, and the sampled offset rows at slow_cold and fast_hot would add about 20 minutes.
      - medium

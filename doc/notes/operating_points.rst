@@ -15,8 +15,8 @@ bench has no mux and no level shifter.
 ====================  =========================  ======================================
 Node                  Value at t=0               Set by
 ====================  =========================  ======================================
-ring nodes n1 to n5   n1 low, the others         the stop device on n1, since run is low
-                      alternating                until 1 ns
+ring nodes n1 to n5   n1, n3 and n5 low, n2     the stop devices on n1, n3 and n5,
+                      and n4 at vp               since run is low until 1 ns
 hold_a, hold_b        equal to the input         samp high, so each switch tracks
 mux node              the selected input         exactly one path on (resolution, droop)
 level shifters        output at the input level  the input from a source, the pull-down
