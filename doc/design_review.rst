@@ -41,7 +41,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - Extracted core with both channels on cal_lo. Interleaved ring stages couple 0.3 to 1.2 fF between the rings and pull them into lock over 2 to 8 trim steps.
      - high
      - Only the DC matching devices and the hold capacitors are interleaved. Each ring is one group in its own n-well and guard ring, with a grounded shield between the two. A fixed 10 ps step in the pulling bench keeps ngspice's shared time points from pulling the rings together.
-     - pulling bench on the extracted core (lock_mv, held to 1.25 mV by the row pulling_lock, and split_error_pct) at every corner; the extracted coupling between ring nodes of the two channels is below 0.001 fF (make core-parasitics); with the ring on its shared supply the two supply nodes vp couple 0.54 fF to each other in the header row (signoff/pending vp_coupling), and lock_mv stays 0 at every corner in the clean-clone CI run at commit CIRUN
+     - pulling bench on the extracted core (lock_mv, held to 1.25 mV by the row pulling_lock, and split_error_pct) at every corner; the extracted coupling between ring nodes of the two channels is below 0.001 fF (make core-parasitics); with the ring on its shared supply the two supply nodes vp couple 0.54 fF to each other in the header row (signoff/pending vp_coupling), and lock_mv stays 0 at every corner in the clean-clone CI run at commit 76bf8f3
    * - DR7
      - CI time. Offset, system, model, flow, the core's configuration and four faults come to 210 to 250 core-minutes against 240.
      - medium
@@ -61,12 +61,12 @@ The plan was reviewed twice before design work, each time from the requirements 
      - 8 mismatch samples at tt trimmed at cal_lo to about 1 mV reach 6.7 mV at 1.30 V. The channel slopes differ by about 2 % sigma, and the offset bench measured at cal_lo alone.
      - high
      - offset_mv is the worst over 1.08, 1.20 and 1.32 V at the picked code, each level with its own local slope. The devices that set the channel gain were resized from a one-device-at-a-time Pelgrom sweep (make vco-mismatch), which left the gain mismatch near 1.3 % sigma (doc/notes/vco_mismatch.rst). The search therefore balances the channels in the middle of the rail, with cal_lo and cal_hi selected together, so that the gain error acts over 0.12 V on either side (doc/notes/mid_balance.rst). The ring was then changed to bring the gain mismatch down (DC1).
-     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at every corner in sign-off (rows offset_trimmed, offset_trimmed_slow_cold, offset_trimmed_fast_hot and gain_mismatch). With the ring on its shared supply all 60 samples run and give OFF_TT, OFF_SC and OFF_FH mV worst and GM_TT, GM_SC and GM_FH % gain sigma at tt, slow_cold and fast_hot (clean-clone CI run at commit CIRUN)
+     - offset bench (offset_mv, offset_cal_mv, gain_mismatch_pct), 20 samples at every corner in sign-off (rows offset_trimmed, offset_trimmed_slow_cold, offset_trimmed_fast_hot and gain_mismatch). With the ring on its shared supply all 60 samples run and give 2.07, 2.30 and 2.41 mV worst and 0.46, 0.46 and 0.51 % gain sigma at tt, slow_cold and fast_hot (clean-clone CI run at commit 76bf8f3)
    * - FC2
      - Untrimmed offset sigma 12.5 mV at tt and 14.1 mV at slow_cold against a trim range of +-39 mV.
      - medium
      - The fixed-current units and the other devices that dominate were enlarged for a sigma of 9.5 mV at most.
-     - offset bench (untrimmed_signed_mv per sample): sigma UN_TT, UN_SC and UN_FH mV at tt, slow_cold and fast_hot over 20 samples each with the ring on its shared supply (clean-clone CI run at commit CIRUN), so the target is met; the datasheet's model terms give the same figures from the same run
+     - offset bench (untrimmed_signed_mv per sample): sigma 9.26, 8.93 and 10.23 mV at tt, slow_cold and fast_hot over 20 samples each with the ring on its shared supply (clean-clone CI run at commit 76bf8f3), so the 9.5 mV target is missed at fast_hot (signoff/pending untrimmed_fast_hot); the datasheet's model terms give the same figures from the same run
    * - FC3
      - The system bench has identical channels, so its search never meets a real offset in CI.
      - medium
@@ -91,7 +91,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - Kvco falls by about a quarter across the rail, so a two-point line leaves a bow of about 4 mV between the calibration levels.
      - medium
      - The model's VCO polynomial in the held level, fitted per corner and channel. A quadratic left 1.3 counts at tt, so the fit carries terms up to the fourth power, and the pedestal a square term (doc/notes/model_fit_order.rst). The estimator converts counts with each channel's two-point line and the model's curvature term.
-     - model bench (error_counts MA_TT, MA_SC and MA_FH at tt, slow_cold and fast_hot with the ring on its shared supply and its supplies held while stopped, extracted core, clean-clone CI run at commit CIRUN; 1.054 at slow_cold before the supplies were held), the estimator's conversion tests, the datasheet's transfer plot
+     - model bench (error_counts 0.248, 0.549 and 0.274 at tt, slow_cold and fast_hot with the ring on its shared supply and its supplies held while stopped, extracted core, clean-clone CI run at commit 76bf8f3; 1.054 at slow_cold before the supplies were held), the estimator's conversion tests, the datasheet's transfer plot
    * - FC8
      - A patch to cells/bosc_sampler.spice reaches no bench once bosc_core has its layout key.
      - high
@@ -115,7 +115,7 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - DC1
      - The offset bench at slow_cold on 20 samples of another seed, extracted core, reaches 7.15 mV over the rail with a gain mismatch sigma of about 2 %, while sign-off samples the offset at tt alone.
      - high
-     - The ring's inverters run from one supply node vp fed by five separate copies of the pmos diode, so the frequency follows the mirror current and a ring device moves it only through vp, and the output buffer has its own supply. It was chosen from three candidates by the one-device Pelgrom sweep at three corners: 0.42, 0.42 and 0.44 % pair gain sigma on the schematic against 1.43, 1.51 and 1.28 % for the starved ring (doc/notes/vco_mismatch.rst). The core was redrawn with it, DRC and LVS clean. The project's rows offset_trimmed_slow_cold, offset_trimmed_fast_hot and gain_mismatch (sigma, every corner) sample the offset at every corner in CI. The drawn ring's stopped state first left the operating point of 10 of 20 offset samples at tt and at slow_cold on the transient fallback. Stop devices on n3 and n5 and a stopped load on vp and vpb fixed that and let the ring's period hold from its first edge (doc/notes/operating_points.rst), at 0.43, 0.40 and 0.41 % pair gain sigma in the sweep. On the extracted core all 60 samples run and give GM_TT, GM_SC and GM_FH % gain sigma, OFF_TT, OFF_SC and OFF_FH mV worst over the rail and UN_TT, UN_SC and UN_FH mV untrimmed sigma at tt, slow_cold and fast_hot (clean-clone CI run at commit CIRUN), against targets of 0.95 %, 3.5 mV and 9.5 mV. make crossings and make system-mismatch were rerun on the redrawn core; 4 of the 9 whole-circuit runs of the latter hit the time-out beside a CI run (signoff/pending system_mismatch_rerun).
+     - The ring's inverters run from one supply node vp fed by five separate copies of the pmos diode, so the frequency follows the mirror current and a ring device moves it only through vp, and the output buffer has its own supply. It was chosen from three candidates by the one-device Pelgrom sweep at three corners: 0.42, 0.42 and 0.44 % pair gain sigma on the schematic against 1.43, 1.51 and 1.28 % for the starved ring (doc/notes/vco_mismatch.rst). The core was redrawn with it, DRC and LVS clean. The project's rows offset_trimmed_slow_cold, offset_trimmed_fast_hot and gain_mismatch (sigma, every corner) sample the offset at every corner in CI. The drawn ring's stopped state first left the operating point of 10 of 20 offset samples at tt and at slow_cold on the transient fallback. Stop devices on n3 and n5 and a stopped load on vp and vpb fixed that and let the ring's period hold from its first edge (doc/notes/operating_points.rst), at 0.43, 0.40 and 0.41 % pair gain sigma in the sweep. On the extracted core all 60 samples run and give 0.46, 0.46 and 0.51 % gain sigma, 2.07, 2.30 and 2.41 mV worst over the rail and 9.26, 8.93 and 10.23 mV untrimmed sigma at tt, slow_cold and fast_hot (clean-clone CI run at commit 76bf8f3), against targets of 0.95 %, 3.5 mV and 9.5 mV, so only the untrimmed sigma at fast_hot misses its target. make crossings and make system-mismatch were rerun on the redrawn core; 4 of the 9 whole-circuit runs of the latter hit the time-out beside a CI run (signoff/pending system_mismatch_rerun).
      - rows offset_trimmed, offset_trimmed_slow_cold, offset_trimmed_fast_hot, gain_mismatch; make vco-mismatch; make vco-startup; tests/test_offset.py (restart from a node set)
    * - DC2
      - The rail resonance sampled with the core extracted moves the held level 0.91 times the rail at tt, the still gain less the feedthrough, while the estimator converts with the static two-point line, so every line of a fast rail comes out about 0.8 dB low.
@@ -136,12 +136,12 @@ The plan was reviewed twice before design work, each time from the requirements 
      - The kit's extraction gives the n-wells no capacitance, so the switch well on in and the dummy well on hold are missing from every extracted tracking run.
      - medium
      - layout/wells.py reads the drawn wells from the GDS that layout/core.py writes and gives each well on a signal net the kit's n-well junction (ddnwpsub) at its drawn area and perimeter (make core-wells). benches/tracking_wells.sp is the tracking deck with those junctions, held by the project's row tracking_wells at every corner. The 'tool:' row stays, because signoff's own extraction still leaves the wells out.
-     - row tracking_wells (TW_TT, TW_SC and TW_FH GHz at tt, slow_cold and fast_hot, clean-clone CI run at commit CIRUN); tests/test_wells.py; signoff/pending (core_well_capacitance)
+     - row tracking_wells (1.443, 1.205 and 1.589 GHz at tt, slow_cold and fast_hot, clean-clone CI run at commit 76bf8f3); tests/test_wells.py; signoff/pending (core_well_capacitance)
    * - DC6
      - Three runs give three apertures for one sampler (478 to 616 ps, 224 to 312 ps and 163 to 225 ps).
      - low
      - The aperture is the effective instant of a 40 mV/ns ramp through mux and sampler that keeps its level until hold is read, with the feedthrough from the still steps as its own term, measured from samp's 50 % falling crossing. The sampler bench prints it, the model bench runs the same deck for its term and no longer prints one of its own. The 478 to 616 ps came from cells that have since changed: the old deck reads 264 ps at tt on the extracted core. Over the offset bench's 20 samples at tt the channels' apertures differ by 3.67 ps sigma (doc/notes/sampler_bench.rst).
-     - row aperture (AP_TT, AP_SC and AP_FH ps at tt, slow_cold and fast_hot, clean-clone CI run at commit CIRUN)
+     - row aperture (260.8, 231.8 and 312.5 ps at tt, slow_cold and fast_hot, clean-clone CI run at commit 76bf8f3)
    * - DC7
      - CI took 45 minutes on 8 cores against an aim of 30, and the sampled offset rows at slow_cold and fast_hot would add about 20 minutes.
      - medium

@@ -227,6 +227,6 @@ seeds 1 to 6, so that miss was not sampling scatter.
 
 With the ring on its shared supply the CI sign-off run at commit d3f4a5d read
 1.109 dB, and the row was missed. With the rings' supplies held while stopped
-(VCO matching, Start-up), the clean-clone CI run at commit 80a3193, stopped before
-its faults, read 0.9015 dB at tt (psd bench, model fitted to the extracted core),
+(VCO matching, Start-up), the clean-clone CI run at commit 76bf8f3 read
+0.9015 dB at tt (psd bench, model fitted to the extracted core),
 and the stretch row is met again.

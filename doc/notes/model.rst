@@ -225,4 +225,6 @@ With vpb tied to vp and the header current carried near the running level of vp
 while stopped (VCO matching, Start-up), the model bench at slow_cold on the
 redrawn core gives error_counts 0.549 counts, error_a_counts -0.189 and
 error_b_counts -0.549, with vco_fit_mhz 0.122 and held_fit_mv 0.266
-(`signoff sim signoff/bosc.toml model --corner slow_cold`, extracted core).
+(`signoff sim signoff/bosc.toml model --corner slow_cold`, extracted core). The clean-clone CI run
+at commit 76bf8f3 gives error_counts 0.248, 0.549 and 0.274 counts at tt, slow_cold
+and fast_hot.

@@ -131,39 +131,44 @@ held level is within 0.4 mV of a 40 ns track at every level.
 Results
 -------
 
-With the ring on its shared supply (VCO matching, Ring on a shared supply) and the
-core redrawn, the bench ran in the clean-clone CI run at commit d3f4a5d, 20 fixed-seed
-samples at each corner, extracted core, the other blocks on the schematic. In 10
-samples at tt and 10 at slow_cold the operating point of one of the runs failed, so
-those samples gave no figures (Operating points, Offset bench with the ring on a
-shared supply). The figures below are over the samples that ran.
+With the ring on its shared supply (VCO matching, Ring on a shared supply), the stop
+devices on n3 and n5 and the stopped load, and the core redrawn with them, the bench
+ran in the clean-clone CI run at commit 76bf8f3, 20 fixed-seed samples at each
+corner, extracted core, the other blocks on the schematic. Every sample ran, and no
+run needed the restart from a node set (Operating points, Fix).
 
 =========================== =============== =============== ===============
-Figure                      tt, 10 samples  slow_cold, 10   fast_hot, 20
+Figure                      tt, 20          slow_cold, 20   fast_hot, 20
 =========================== =============== =============== ===============
-offset_mv, worst            3.58            2.17            2.84
-offset_low_mv               -3.58 to 1.45   -2.17 to 1.10   -2.84 to 1.06
-offset_mid_mv               -1.77 to 1.13   -2.16 to 0.83   -2.13 to 1.38
-offset_high_mv              -1.67 to 0.69   -2.16 to 0.71   -2.40 to 1.62
-offset_cal_mv, worst        1.61            0.96            1.28
-residual_mv, mean           -0.07           -0.01           0.16
-trim_half low               4 of 10         4 of 10         5 of 20
-gain_mismatch_pct           -0.62 to 0.84   -0.78 to 0.74   -0.90 to 0.88
-gain_mismatch_pct, sigma    0.44            0.40            0.46
-untrimmed_signed_mv, sigma  4.68            5.98            5.90
-offset_untrimmed_mv, worst  9.9             8.5             19.5
-trim_code                   11 to 17        12 to 19        9 to 16
-half_step_mv                0.67 to 1.56    0.38 to 1.60    1.17 to 1.79
-kvco_mhz_per_v              408 to 429      407 to 423      391 to 404
-kvco_high_mhz_per_v         402 to 415      383 to 392      406 to 427
-f_a_mhz                     326 to 330      342 to 348      292 to 297
+offset_mv, worst            2.07            2.30            2.41
+offset_low_mv               -2.07 to 1.60   -2.30 to 1.21   -1.59 to 0.76
+offset_mid_mv               -1.26 to 1.23   -1.91 to 1.25   -1.61 to 0.56
+offset_high_mv              -1.29 to 1.43   -2.22 to 2.01   -2.41 to 0.80
+offset_cal_mv, worst        0.97            0.76            1.22
+residual_mv, mean           -0.07           -0.10           -0.33
+trim_half low               4 of 20         8 of 20         5 of 20
+gain_mismatch_pct           -1.20 to 1.02   -1.01 to 1.11   -1.30 to 0.76
+gain_mismatch_pct, sigma    0.46            0.46            0.51
+untrimmed_signed_mv, sigma  9.26            8.93            10.23
+offset_untrimmed_mv, worst  21.2            23.5            19.8
+trim_code                   10 to 24        11 to 26        9 to 22
+half_step_mv                0.59 to 1.62    0.41 to 1.51    1.14 to 1.76
+kvco_mhz_per_v              402 to 426      399 to 414      385 to 400
+kvco_high_mhz_per_v         396 to 415      376 to 392      404 to 422
+f_a_mhz                     325 to 336      342 to 353      292 to 303
+restarts                    0               0               0
 =========================== =============== =============== ===============
 
-The worst offset lies at 1.08 V at every corner. The untrimmed offset at
-fast_hot centres on 6.75 mV, the trim DAC's off-balance at code 16, and its spread
-is 5.9 mV sigma. With the whole core on the schematic, all 20 samples at slow_cold
-ran and gave 2.50 mV worst, 0.47 % gain sigma and 6.12 mV untrimmed sigma
-(`signoff sim signoff/bosc.toml offset --corner slow_cold --schematic --samples 20`).
+The offset over the rail stays below its 3.5 mV target at every corner, and the
+gain mismatch below 0.95 % sigma. The untrimmed sigma misses its 9.5 mV target at
+fast_hot, with 10.23 mV (signoff/pending).
+
+Before the stopped ring's devices were added, the clean-clone CI run at commit
+d3f4a5d lost 10 samples at tt and 10 at slow_cold on the operating point. The
+samples that ran gave 3.58, 2.17 and 2.84 mV worst, 0.44, 0.40 and 0.46 % gain
+sigma and 4.68, 5.98 and 5.90 mV untrimmed sigma at tt, slow_cold and fast_hot.
+The devices change the order of the mismatch draws, so each seed draws another
+sample than it did then.
 
 The results with the earlier starved ring follow.
 

@@ -211,3 +211,6 @@ starting point, so the result is the deck's own operating point. The bench print
 each restarted run and counts them as restarts. In a copy of the first run of
 tt sample 14, which fell back in the CI run, the restart converged without the
 fallback.
+
+In the clean-clone CI run at commit 76bf8f3, with the devices drawn in the core, all
+60 offset samples ran and none of their runs needed the restart.
