@@ -101,7 +101,7 @@ The plan was reviewed twice before design work, each time from the requirements 
      - Thirteen levels of real 1 us counts make the model bench the longest job and count quantisation twice.
      - medium
      - Transistor frequencies over 25 ns after settling, all 13 levels in one 904 ns transient, compared unquantised as f x 1 us. A real 1 us count was checked once outside CI to equal floor(f x 1 us) or one more (make model-count-check: six counts at tt, no miss).
-     - model bench at every corner, 465 to 578 s of ngspice CPU time a corner (ngspice_cpu_s, clean-clone CI run at commit d3f4a5d), which now includes the sampler bench's deck; doc/notes/model.rst
+     - model bench at every corner, 497 to 650 s of ngspice CPU time a corner (ngspice_cpu_s, clean-clone CI run at commit 76bf8f3), which now includes the sampler bench's deck; doc/notes/model.rst
    * - FC10
      - A swapped sample order cannot fail the stationary known answers of the estimator.
      - medium
@@ -145,5 +145,5 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - DC7
      - CI took 45 minutes on 8 cores against an aim of 30, and the sampled offset rows at slow_cold and fast_hot would add about 20 minutes.
      - medium
-     - The rows run, and the clean-clone CI run at commit d3f4a5d took 56 minutes on 8 cores: the rows of signoff/bosc.toml 38 minutes, its three faults 17 minutes. 20 of its 60 offset samples stopped early on the operating point, so a run in which all of them finish will take longer. A 50 ps step and a 20 ns window each moved the offset by more than a tenth of its row, so the offset bench keeps its cost of 170 to 264 s a sample (doc/notes/offset_bench.rst, doc/notes/ci.rst).
+     - The rows run, and the clean-clone CI run at commit 76bf8f3 took 69 minutes on 8 cores: the rows of signoff/bosc.toml 48 minutes with all 60 offset samples, its three faults 20 minutes. A 50 ps step and a 20 ns window each moved the offset by more than a tenth of its row, so the offset bench keeps its cost of 197 to 283 s a sample (doc/notes/offset_bench.rst, doc/notes/ci.rst).
      - the CI log's times; signoff/pending (ci_time, offset_bench_time, system_bench_time, droop_bench_time)

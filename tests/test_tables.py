@@ -119,6 +119,22 @@ def test_sigma_row_gives_the_sigma_of_its_samples(project):
     assert rows["gain"][1] == "sigma at most 0.95, 2 samples"
 
 
+def test_sigma_given_by_the_run_is_taken_as_it_stands(project):
+    values = project / "runs" / "bosc" / "spec" / "values.csv"
+    text = values.read_text().replace("gain,tt sample 1,1.0,%,schematic\ngain,tt sample 2,3.0,%,schematic\n",
+                                      'gain,"tt, sigma of 20 samples",0.25,%,schematic\n')
+    values.write_text(text)
+    assert run(project) == 0
+    assert readme_rows(project)["gain"][4:7] == ["0.25", "0.7071", ""]
+
+
+@pytest.mark.parametrize("where", ['"tt, mean of 20 samples"', '"tt, sigma of samples"', '"tt, sigma"'])
+def test_other_statistic_or_garbled_place_fails(project, where):
+    values = project / "runs" / "bosc" / "spec" / "values.csv"
+    values.write_text(values.read_text() + f"gain,{where},0.25,%,schematic\n")
+    assert run(project) != 0
+
+
 def test_model_terms_keep_each_channel_in_its_place(project):
     text = datasheet_text(project)
     assert "stale terms" not in text

@@ -5,22 +5,34 @@ Continuous integration
 
 One failure was met. The Makefile ran `signoff run` on every .toml file in signoff/, which included the included limits file, and signoff judged it as a configuration of its own with no benches, so CI failed. The Makefile now leaves out files ending in .limits.toml.
 
-The last clean-clone run of .ci/run with an empty HOME, at commit d3f4a5d with the ring on its shared supply and the core redrawn, took 56 minutes on 8 cores with no other simulation on the machine. signoff/bosc_core.toml ended SIGNOFF PASS. signoff/bosc.toml ended SIGNOFF OPEN, with every failure on the pending list: the operating point of 20 of the 60 offset samples and the model's agreement at slow_cold.
+The last clean-clone run of .ci/run with an empty HOME was at commit 76bf8f3, with
+the ring on its shared supply, the stopped ring's devices and the core redrawn with
+them. It took 69 minutes on 8 cores with no other simulation on the machine.
+Every row of signoff/bosc.toml was met, but the configuration ended SIGNOFF FAIL,
+because signoff/pending at that commit still listed four rows that the run now met
+(offset_trimmed, offset_trimmed_slow_cold, gain_mismatch and model_agreement), and
+signoff fails a pending row under which nothing fails. The rows were removed from
+signoff/pending after that commit, and .ci/run has not been run again on the
+commit that removes them. signoff/bosc_core.toml ended SIGNOFF PASS.
+
+An earlier clean-clone run at commit 80a3193 was stopped before its faults. make
+system-mismatch ran beside it, and its droop bench at fast_hot did not finish within
+the bench's 15 minute limit.
 
 ============================  ==============================================
-Part                          Time in that run
+Part                          Time in the run at commit 76bf8f3
 ============================  ==============================================
-rows of signoff/bosc.toml     2296 s
-its three faults              996 s (the trim DAC fault reruns the model bench at every corner)
-whole-circuit bench           1456 to 1576 s a corner
-offset bench                  170 to 264 s a sample that ran, 60 samples
-model bench                   471 to 586 s a corner
-droop bench                   512 s at fast_hot
-pulling bench                 205 to 251 s a corner
-resolution bench              174 to 216 s a corner
-psd bench                     316 s at tt
-sampler bench                 30 to 45 s a corner
-tracking, tracking_wells      3 to 4 s a corner
+rows of signoff/bosc.toml     2889 s
+its three faults              1172 s (the trim DAC fault reruns the model bench at every corner, two at a time; the mux and sequencer faults take under 10 s each)
+whole-circuit bench           1515 to 1750 s a corner
+offset bench                  197 to 283 s a sample, 60 samples
+model bench                   504 to 657 s a corner
+droop bench                   572 s at fast_hot
+pulling bench                 231 to 291 s a corner
+resolution bench              169 to 220 s a corner
+psd bench                     333 s at tt
+sampler bench                 40 to 55 s a corner
 ============================  ==============================================
 
-The samples that stopped on the operating point ended within their first runs, so a run in which all 60 samples finish will take longer by up to about 20 samples' worth, near 7 minutes on 8 cores.
+With all 60 offset samples running to the end, the rows take 10 minutes more than
+in the run at commit d3f4a5d, where 20 samples stopped early.
