@@ -36,3 +36,8 @@ sampler bench                 40 to 55 s a corner
 
 With all 60 offset samples running to the end, the rows take 10 minutes more than
 in the run at commit d3f4a5d, where 20 samples stopped early.
+
+`make tables` failed on that run at first. When every sample of a row with a
+statistic runs, signoff writes the statistic alone ("tt, sigma of 20 samples")
+instead of one value a sample, and doc/tables.py knew only the latter. It now takes
+the statistic as it stands, when it is the one that the row's limit names.

@@ -88,6 +88,11 @@ corner now meets the whole circuit's rows.
 Ring on a shared supply
 -----------------------
 
+The target first stopped at once: the VCO sweep's make file, included after it,
+set MISMATCH_CORNERS to a list with spaces and MISMATCH_RUN to its own folder, so
+signoff sim was handed stray corner names. The sweep's variables are now
+VCO_CORNERS and VCO_MISMATCH_RUN.
+
 `make system-mismatch MISMATCH_CORES=5` was run once on the core redrawn with the
 ring on its shared supply, the stop devices on n3 and n5 and the stopped load
 (extracted core). It ran beside the clean-clone CI run, so the machine carried
