@@ -44,19 +44,24 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def finite(kind, match, line):
+    """The number of a 'name = value' match; one that is not a finite number is an error."""
+    try:
+        value = float(match.group(2))
+    except ValueError:
+        raise SimulationError(f"{kind} {match.group(1)} is not a number: {line.strip()!r}") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{kind} {match.group(1)} is not finite: {line.strip()!r}")
+    return value
+
+
 def parse_figures(text, names):
     """Values of the named 'name = number' lines; a missing or non-numeric one is an error."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise SimulationError(f"figure {match.group(1)} is not a number: {line.strip()!r}") from None
-            if not math.isfinite(value):
-                raise SimulationError(f"figure {match.group(1)} is not finite: {line.strip()!r}")
-            found[match.group(1)] = value
+            found[match.group(1)] = finite("figure", match, line)
     missing = [name for name in names if name not in found]
     if missing:
         raise SimulationError("simulation printed no " + ", ".join(missing))
@@ -79,13 +84,7 @@ def node_voltages(text):
         match = NODE_VOLTAGE.match(line)
         if not match:
             continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SimulationError(f"node {match.group(1)} is not a number: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"node {match.group(1)} is not finite: {line.strip()!r}")
-        voltages[match.group(1)] = value
+        voltages[match.group(1)] = finite("node", match, line)
     if not voltages:
         raise SimulationError("the operating point lists no node")
     return voltages
