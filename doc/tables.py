@@ -40,6 +40,8 @@ TERMS = [
 # figures, or whole benches, that are not a plain transistor run of the configuration's netlists
 SOURCES = {
     "model.error_counts": "model against extracted core",
+    "model.cal_sweep_records_counts": "RTL on the model's rings, fitted to extracted core",
+    "model.cal_sweep_left_counts": "RTL on the model's rings, fitted to extracted core",
     "model": "model, fitted to extracted core",
     "psd": "model",
     "rtl": "RTL in Icarus",

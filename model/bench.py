@@ -5,7 +5,7 @@ import resource
 import sys
 from pathlib import Path
 
-from model import fit, sampler, spice, vco
+from model import fit, sampler, spice, startup, vco
 from model.calibration import CODE_MID
 
 CHECK_LEVELS = tuple(round(1.08 + 0.02 * step, 2) for step in range(13))
@@ -97,6 +97,8 @@ def main():
               f"counts off {row['error_a']:+.3f} {row['error_b']:+.3f}")
     for name, value in figures(parameters, runs, table).items():
         print(f"{name} = {value:.4f}")
+    for name, value in startup.sweep(parameters, folder / "startup").items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     record(folder / "model.json", parameters, runs, table)
     return 0

@@ -64,21 +64,37 @@ def two_point_records(parameters, window_s, seed, code=16, half=True, offset_v=0
     return records
 
 
+LEVELS = {"mid": 0.5 * (CAL_LO + CAL_HI), "lo": CAL_LO, "hi": CAL_HI}
+
+
+def calibration_frequencies(parameters, offset_v=0.0, gain_error=0.0):
+    """frequencies(select, code, half) -> (f_a, f_b) with the mux on cal_lo, cal_hi or both (mid)."""
+    def frequencies(select, code, half):
+        level = LEVELS[select]
+        frequency_a = vco.frequency(parameters.a, sampler.sampled(parameters.a, level))
+        frequency_b = (vco.frequency(parameters.b, sampler.sampled(parameters.b, level + offset_v), gain_error)
+                       + vco.trim(parameters, code, half))
+        return frequency_a, frequency_b
+    return frequencies
+
+
+def input_slope(parameters, select="mid", delta_v=1e-3):
+    """Channel B's Hz per volt at its mux input, about a calibration level."""
+    level = LEVELS[select]
+    rise = [vco.frequency(parameters.b, sampler.sampled(parameters.b, level + sign * delta_v)) for sign in (-1, 1)]
+    slope = (rise[1] - rise[0]) / (2 * delta_v)
+    if not slope > 0:
+        raise ValueError(f"channel B's gain {slope} Hz/V at {level} V is not positive")
+    return slope
+
+
 def calibrate(parameters, folder, seed, window_s=4e-6, fast=False, offset_v=0.0, gain_error=0.0):
     """The start-up calibration: the sequencer RTL in Icarus on the model's frequencies.
 
     With both calibration levels selected each mux settles between them. Returns the sequencer's
     Result, with the picked code, half and the two-point records.
     """
-    levels = {"mid": 0.5 * (CAL_LO + CAL_HI), "lo": CAL_LO, "hi": CAL_HI}
-
-    def frequencies(select, code, half):
-        level = levels[select]
-        frequency_a = vco.frequency(parameters.a, sampler.sampled(parameters.a, level))
-        frequency_b = (vco.frequency(parameters.b, sampler.sampled(parameters.b, level + offset_v), gain_error)
-                       + vco.trim(parameters, code, half))
-        return frequency_a, frequency_b
-
+    frequencies = calibration_frequencies(parameters, offset_v, gain_error)
     if not math.isclose(window_s, 200e-9 if fast else 4e-6):
         raise ValueError(f"the sequencer's start-up window is {'200 ns' if fast else '4 us'}, not {window_s} s")
     phases = Streams(seed)

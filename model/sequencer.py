@@ -10,8 +10,8 @@ from model import calibration
 from model.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "bosc_counter.sv", ROOT / "rtl" / "bosc_seq.sv", ROOT / "rtl" / "bosc_ctrl.sv",
-           ROOT / "model" / "sequencer_harness.sv"]
+LOGIC = [ROOT / "rtl" / "bosc_counter.sv", ROOT / "rtl" / "bosc_seq.sv", ROOT / "rtl" / "bosc_ctrl.sv"]
+HARNESS = ROOT / "model" / "sequencer_harness.sv"
 
 SELECTS = {"rail": 0, "lo": 1, "hi": 2, "mid": 3}
 NAMES = {number: name for name, number in SELECTS.items()}
@@ -52,15 +52,16 @@ class Result:
     conversions: list
 
 
-def build(folder):
-    """Compile the RTL with the harness into folder; return the compiled file."""
+def build(folder, harness=HARNESS):
+    """Compile the RTL with a harness into folder; return the compiled file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    compiled = folder / "sequencer_harness.vvp"
-    missing = [str(source) for source in SOURCES if not source.exists()]
+    compiled = folder / (Path(harness).stem + ".vvp")
+    sources = LOGIC + [Path(harness)]
+    missing = [str(source) for source in sources if not source.exists()]
     if missing:
         raise SimulationError("missing RTL: " + ", ".join(missing))
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(compiled)] + [str(source) for source in SOURCES],
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(compiled)] + [str(source) for source in sources],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise SimulationError(f"iverilog exited {result.returncode}: {(result.stdout + result.stderr).strip()[:400]}")
