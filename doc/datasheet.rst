@@ -119,21 +119,23 @@ The count of a channel is the number of VCO edges in the window, floor(f T + pha
 Calibration
 ~~~~~~~~~~~
 
-After reset the mux of both channels selects cal_lo and cal_hi together, so each settles near 1.20 V, in the middle of the rail. The trim code is 10000 and trim_half is low. Conversions 1 to 5 each set the next bit of the code and clear it when count_b exceeds count_a (more code gives more current and a faster B). At 4 us a trim step is several counts, so equal counts keep the bit and leave trim_half low. Otherwise trim_half rises after conversion 5, so that B ends within half a step of the balance. Conversion 6 records lo_a and lo_b at cal_lo, and conversion 7 records hi_a and hi_b at cal_hi. cal_done then rises and the mux selects the rail. Mux and code changes happen only at done, so each track phase settles on the new level.
+After reset the mux of both channels selects cal_lo and cal_hi together, so each settles near 1.20 V, in the middle of the rail. The trim code is 10000 and trim_half is low. Conversions 1 to 5 each set the next bit of the code and clear it when count_b exceeds count_a (more code gives more current and a faster B), until the two counts are equal. Equal counts end the bit search at the visited code with trim_half low. A search without a tie asserts trim_half after conversion 5, so that B ends within half a step of the balance. Conversion 6 records lo_a and lo_b at cal_lo, and conversion 7 records hi_a and hi_b at cal_hi. cal_done then rises and the mux selects the rail. Mux and code changes happen only at done, so each track phase settles on the new level.
+
+While cal_done is low, counter B takes its window from counter A's synchronised enable and counts over the same whole periods of A. Only B's phase then quantises the difference of the counts, so counts that differ give the sign of B less A, and equal counts put B within one count of A. Each of B's records therefore also carries A's quantisation. Once calibrated, each channel counts over its own window, and the quantisation of the two channels is independent.
 
 The search draws about 0.9 mA from cal_lo and cal_hi while both are selected, during the search only.
 
 Test mode
 ~~~~~~~~~
 
-With test_fast high the start-up windows are 20 clk cycles (200 ns). A trim step is then about an eighth of a count, so equal counts alternate between keeping and clearing the bit, clearing first. The whole-circuit bench calibrates in this mode.
+With test_fast high the start-up windows are 20 clk cycles (200 ns). A 200 ns count is then 4 to 5.5 trim steps (a step is 0.18 to 0.25 of a count with the trim steps of the model terms below), so the counts often tie near the balance and a tie places it only within one count. Each search conversion after the tie whose counts still differ therefore moves the code one step against the difference. The search leaves B less than one count from A at its level, which is the resolution of a 200 ns count, about 12 mV at the input at tt (5 MHz at 1.081 MHz per 2.527 mV of the model terms). The whole-circuit bench calibrates in this mode, and the model bench runs this search on the sequencer RTL with both rings started together at reset release (rows cal_sweep_records and cal_sweep_left).
 
 Logic
 -----
 
 bosc_ctrl holds the two 12-bit counters and the sequencer. The first counter stage toggles at the VCO rate, and the upper eleven stages count on the falling edge of the first, through a kit inverter that carries the divided clock in the routed block.
 
-The routed block (`make -s flow-bench`, the kit's stock OpenROAD flow) holds 614 cells with 11 746 um2 of cell area on a 144 um by 140 um core. The VCO clocks are timed at 600 MHz, which is the fastest extracted VCO frequency seen (505 MHz, at the ss_passives_bcs crossing) with about 20 % margin. clk, each VCO clock and its divided clock are asynchronous groups.
+The routed block (`make -s flow-bench`, the kit's stock OpenROAD flow) holds 670 cells with 12 634 um2 of cell area on a 147.8 um by 143.6 um core. The VCO clocks are timed at 600 MHz, which is the fastest extracted VCO frequency seen (505 MHz, at the ss_passives_bcs crossing) with about 20 % margin. clk, each VCO clock and its divided clock are asynchronous groups.
 
 Model
 -----
@@ -161,7 +163,7 @@ The model in model/ gives both channels' counts for a rail waveform. Its terms a
    * - mismatch
      - B's input is moved by offset_v and B's rise f - f0 is scaled by 1 + gain_error
    * - calibration
-     - the sequencer RTL in Icarus, with each ring's frequency given by the terms above for the mux select, code and half that it sets
+     - the sequencer RTL in Icarus, with each ring's frequency given by the terms above for the mux select, code and half that it sets, and B counted over A's periods
 
 Kvco falls by about a quarter across the rail, and not at a constant rate, so a quadratic alone leaves more than a count at 1 us (doc/notes/model_fit_order.rst). The kT/C term is an estimate: ngspice has no periodic noise analysis and its devices make no noise in a transient, so ktc is the sampler's output noise in track integrated by .noise.
 

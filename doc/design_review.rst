@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time from the requirements and the plan alone, by working concrete cases through it. The first review found DR1 to DR7 and the plan was corrected for each. The second review added R1 and R2. The first cut was then read as netlists and run logs and checked with runs that its own benches do not make, which found FC1 to FC11. The project with the core drawn and extracted was read and checked the same way, which found DC1 to DC7. The table keeps each failing case, its severity, the fix or the reason it stands open, and the test or run that covers it.
+The plan was reviewed twice before design work, each time from the requirements and the plan alone, by working concrete cases through it. The first review found DR1 to DR7 and the plan was corrected for each. The second review added R1 and R2. The first cut was then read as netlists and run logs and checked with runs that its own benches do not make, which found FC1 to FC11. The project with the core drawn and extracted was read and checked the same way, which found DC1 to DC7. A later check of the 200 ns start-up search found CS1. The table keeps each failing case, its severity, the fix or the reason it stands open, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - DR5
      - The search truncates, and at 200 ns windows ties are common and were always broken one way.
      - high
-     - At 200 ns ties alternate between keeping and clearing the bit, clearing first. Rounding by half a step, with the sign corrected by R1. At 4 us a step is several counts, and the first-tie rule left every sample with one tie half a step slow (residual -0.51 mV on average over 20 samples at tt), so a 4 us tie now keeps its bit and leaves half low (doc/notes/mid_balance.rst).
+     - At 200 ns ties alternate between keeping and clearing the bit, clearing first. Rounding by half a step, with the sign corrected by R1. At 4 us a step is several counts, and the first-tie rule left every sample with one tie half a step slow (residual -0.51 mV on average over 20 samples at tt), so a 4 us tie now keeps its bit and leaves half low (doc/notes/mid_balance.rst). The 200 ns rule was replaced under CS1.
      - rtl bench (offsets of +0.1, +0.9 and -0.9 step, ties in both orders at 200 ns, scripted ties at 4 us), offset bench (residual_mv and trim_half per sample), model unit tests
    * - DR6
      - Extracted core with both channels on cal_lo. Interleaved ring stages couple 0.3 to 1.2 fF between the rings and pull them into lock over 2 to 8 trim steps.
@@ -147,3 +147,8 @@ The plan was reviewed twice before design work, each time from the requirements 
      - medium
      - The rows run, and the clean-clone CI run at commit 76bf8f3 took 69 minutes on 8 cores: the rows of signoff/bosc.toml 48 minutes with all 60 offset samples, its three faults 20 minutes. A 50 ps step and a 20 ns window each moved the offset by more than a tenth of its row, so the offset bench keeps its cost of 197 to 283 s a sample (doc/notes/offset_bench.rst, doc/notes/ci.rst).
      - the CI log's times; signoff/pending (ci_time, offset_bench_time, system_bench_time, droop_bench_time)
+   * - CS1
+     - 200 ns search from reset release, 2900 cases a corner: records up to 3 counts apart, B 1.70 counts from A.
+     - high
+     - B counted over A's periods; a tie ends the bit search, later differences step the code.
+     - rows cal_sweep_records, cal_sweep_left

@@ -34,5 +34,6 @@ export CTS_BUF_DISTANCE = 100
 # fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# divided clocks' inverters
+# delay cells on the counters' upper clear, and the divided clocks' inverters
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_clear_delay.tcl
 export PRE_CTS_TCL = $(FLOW_DIR)/keep_carry.tcl

@@ -18,7 +18,8 @@ create_generated_clock -name carry_b -source [get_ports vco_b] -divide_by 2 \
 
 # The counts cross into the clk domain only after the window has closed and the
 # counters have stopped, and enable and clear reach the counters through
-# two-flop synchronisers, so the three domains are asynchronous.
+# two-flop synchronisers, as does A's synchronised enable, which gives counter B
+# its window while calibrating, so the three domains are asynchronous.
 set_clock_groups -asynchronous \
   -group {clk} \
   -group {vco_a carry_a} \

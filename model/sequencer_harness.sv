@@ -100,10 +100,13 @@ module sequencer_harness;
         endcase
     endfunction
 
-    // Each ring restarts at the counters' enable with the conversion's phase,
-    // so its edges fall at (k - phase) / f after it and a window of T counts
-    // floor(f T + phase) edges, as the Python search counts them.
+    // Each ring restarts at the counters' enable. A's edges fall at
+    // (k - phase_a) / f_a after it, so a window of T counts floor(f_a T +
+    // phase_a) of them. B's phase is taken at A's second edge, which opens B's
+    // window while calibrating, so B counts floor(f_b count_a / f_a + phase_b)
+    // edges, as the Python search counts them.
     real frequency_a_hz, frequency_b_hz;
+    real opening, first_b;
     int  generation = 0;
 
     task automatic ring_a(input int run, input real first, input real period);
@@ -159,9 +162,13 @@ module sequencer_harness;
         generation++;
         vco_a = 1'b0;
         vco_b = 1'b0;
+        opening = $realtime + (2.0 - phase_a[conversion]) * 1e9 / frequency_a_hz;
+        first_b = opening + (1.0 - phase_b[conversion]) * 1e9 / frequency_b_hz;
+        while (first_b - 1e9 / frequency_b_hz > $realtime)
+            first_b = first_b - 1e9 / frequency_b_hz;
         fork
             ring_a(generation, $realtime + (1.0 - phase_a[conversion]) * 1e9 / frequency_a_hz, 1e9 / frequency_a_hz);
-            ring_b(generation, $realtime + (1.0 - phase_b[conversion]) * 1e9 / frequency_b_hz, 1e9 / frequency_b_hz);
+            ring_b(generation, first_b, 1e9 / frequency_b_hz);
         join_none
     end
 

@@ -5,6 +5,7 @@ module bosc_counter (
     input  logic        rst_n,
     input  logic        enable,
     input  logic        clear,
+    output logic        window,
     output logic [11:0] count
 );
 
@@ -12,6 +13,7 @@ module bosc_counter (
     logic [1:0] clear_sync;
     logic       counter_rst_n;
     logic       carry_clock;
+    logic       upper_rst_n;
 
     // enable and clear into the vco domain
     always_ff @(posedge vco or negedge rst_n) begin
@@ -23,6 +25,8 @@ module bosc_counter (
             clear_sync  <= {clear_sync[0], clear};
         end
     end
+
+    assign window = enable_sync[1];
 
     // The clear comes from a flop, so it is safe as an asynchronous reset. It
     // is released only while enable is low, when no stage toggles.
@@ -38,16 +42,20 @@ module bosc_counter (
 
     // The upper stages count on the falling edge of count[0]. Synthesis
     // instantiates a named kit inverter here, so the flow has a gate after the
-    // register to carry the divided clock.
+    // register to carry the divided clock. Their clock arrives through count[0]
+    // after a clear from the same vco edge, so a kit delay cell on their clear
+    // keeps its removal check met at the fast corner.
 `ifdef SYNTHESIS
     sg13g2_inv_1 carry_inverter (.A(count[0]), .Y(carry_clock));
+    sg13g2_dlygate4sd3_1 clear_delay (.A(counter_rst_n), .X(upper_rst_n));
 `else
     assign carry_clock = ~count[0];
+    assign upper_rst_n = counter_rst_n;
 `endif
 
     // upper stages at half the vco rate
-    always_ff @(posedge carry_clock or negedge counter_rst_n) begin
-        if (!counter_rst_n)
+    always_ff @(posedge carry_clock or negedge upper_rst_n) begin
+        if (!upper_rst_n)
             count[11:1] <= 11'd0;
         else
             count[11:1] <= count[11:1] + 11'd1;

@@ -24,22 +24,32 @@ module bosc_ctrl (
 
     logic        enable;
     logic        clear;
+    logic        window_a;
+    logic        enable_b;
     logic [11:0] counter_a;
     logic [11:0] counter_b;
+
+    // While calibrating, counter B takes its window from A's synchronised
+    // enable, so only B's phase quantises the count difference. Once
+    // calibrated each channel counts over its own window, and their
+    // quantisation stays independent. cal_done moves only while both are low.
+    assign enable_b = cal_done ? enable : window_a;
 
     bosc_counter counter_channel_a (
         .vco    (vco_a),
         .rst_n  (rst_n),
         .enable (enable),
         .clear  (clear),
+        .window (window_a),
         .count  (counter_a)
     );
 
     bosc_counter counter_channel_b (
         .vco    (vco_b),
         .rst_n  (rst_n),
-        .enable (enable),
+        .enable (enable_b),
         .clear  (clear),
+        .window (),
         .count  (counter_b)
     );
 

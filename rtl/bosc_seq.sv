@@ -35,13 +35,11 @@ module bosc_seq (
     logic [8:0] timer;
     logic [8:0] window;
     logic [2:0] conversion;
-    logic       tie_clears;
     logic       balanced;
     logic [2:0] bit_index;
     logic       b_faster;
+    logic       b_slower;
     logic       tie;
-    logic       exact_tie;
-    logic       drop_bit;
 
     always_comb begin
         if (cal_done)
@@ -53,15 +51,17 @@ module bosc_seq (
     end
 
     // search decision on the settled counters
-    // At 4 us a step is several counts, so equal counts put the balance on the
-    // visited code: the bit stays and half stays low. At 200 ns a step is an
-    // eighth of a count and ties alternate between clearing and keeping.
+    // While calibrating, B is counted over A's whole periods, so counts that
+    // differ give the sign of B less A, and equal counts put the balance
+    // within one count of the visited code. The first tie ends the bit search
+    // there with trim_half low. A 200 ns count is 4 to 5.5 trim steps, so in
+    // test mode each later search conversion whose counts differ then moves
+    // the code one step against the difference.
     always_comb begin
         bit_index = 3'd4 - conversion;
         b_faster  = counter_b > counter_a;
+        b_slower  = counter_b < counter_a;
         tie       = counter_b == counter_a;
-        exact_tie = tie & ~test_fast;
-        drop_bit  = b_faster | (tie & test_fast & tie_clears);
     end
 
     // conversion timing
@@ -127,7 +127,6 @@ module bosc_seq (
             trim_half  <= 1'b0;
             cal_done   <= 1'b0;
             conversion <= 3'd0;
-            tie_clears <= 1'b1;
             balanced   <= 1'b0;
             lo_a       <= 12'd0;
             lo_b       <= 12'd0;
@@ -145,15 +144,20 @@ module bosc_seq (
                     conversion <= conversion + 3'd1;
 
                     if (conversion <= 3'd4) begin
-                        trim[bit_index] <= ~drop_bit;
-                        if (tie & test_fast)
-                            tie_clears <= ~tie_clears;
-                        if (exact_tie)
+                        if (balanced) begin
+                            if (test_fast && b_faster && trim != 5'd0)
+                                trim <= trim - 5'd1;
+                            else if (test_fast && b_slower && trim != 5'd31)
+                                trim <= trim + 5'd1;
+                        end else if (tie)
                             balanced <= 1'b1;
-                        if (bit_index != 3'd0)
-                            trim[bit_index - 3'd1] <= 1'b1;
                         else begin
-                            trim_half <= ~(balanced | exact_tie);
+                            trim[bit_index] <= ~b_faster;
+                            if (bit_index != 3'd0)
+                                trim[bit_index - 3'd1] <= 1'b1;
+                        end
+                        if (bit_index == 3'd0) begin
+                            trim_half <= ~(balanced | tie);
                             sel_hi    <= 1'b0;
                         end
                     end else if (conversion == 3'd5) begin

@@ -67,12 +67,19 @@ def test_b_faster_than_a_lowers_code():
     assert (high, low) == (25, 6)
 
 
-def test_fast_ties_alternate_starting_with_clear():
-    code, half, trace = calibration.search(lambda: 100.0, lambda code, half: 100.0, 1.0, fixed_phases(0.0, 0.0),
-                                           fast=True)
-    # clear 16, keep 8, clear 4, keep 2, clear 1
-    assert [visited for visited, _, _ in trace] == [16, 8, 12, 10, 11]
-    assert (code, half) == (10, True)
+def test_b_is_counted_over_whole_periods_of_a():
+    # A counts floor(100.6 + 0.5) = 101 edges; B counts over 101 periods of A, 1.00398 us
+    assert calibration.counts(100.6e6, 200e6, 1e-6, 0.5, 0.3) == (101, 201)
+    assert calibration.count(200e6, 1e-6, 0.3) == 200
+    assert calibration.counts(200e6, 100.6e6, 1e-6, 0.3, 0.5) == (200, 101)
+
+
+def test_first_tie_ends_the_search_with_half_low():
+    for fast in (False, True):
+        code, half, trace = calibration.search(lambda: 100.0, lambda code, half: 100.0, 1.0, fixed_phases(0.0, 0.0),
+                                               fast=fast)
+        assert [visited for visited, _, _ in trace] == [16] * 5
+        assert (code, half) == (16, False)
 
 
 def scripted_b(relations):
@@ -85,6 +92,23 @@ def scripted_b(relations):
                                                    ("baab=", 13, False), ("babab", 10, True)])
 def test_slow_tie_keeps_its_bit_and_holds_half_low(relations, code, half):
     assert calibration.search(lambda: 100.0, scripted_b(relations), 1.0, fixed_phases(0.0, 0.0))[:2] == (code, half)
+
+
+@pytest.mark.parametrize("relations, code", [("=bbbb", 12), ("b=a==", 9), ("a=bb=", 22), ("babab", 10)])
+def test_fast_differences_after_the_tie_move_the_code_one_step(relations, code):
+    assert calibration.search(lambda: 100.0, scripted_b(relations), 1.0, fixed_phases(0.0, 0.0),
+                              fast=True)[0] == code
+
+
+def test_fast_search_leaves_b_within_one_count():
+    # a step is a fifth of a count at 200 ns, so equal counts are common near the balance
+    phases = random.Random(11)
+    step_hz = 0.2 / 200e-9
+    for offset_steps in (0.3, -0.7, 2.9, -4.6, 8.2, -13.1):
+        match = calibration.CODE_MID + offset_steps
+        code, half, _ = calibration.search(lambda: FREQUENCY_A, channel_b(match, step_hz), 200e-9,
+                                           lambda: (phases.random(), phases.random()), fast=True)
+        assert abs(code + 0.5 * half - match) * step_hz * 200e-9 < 1
 
 
 def test_slow_tie_lands_on_the_balance():

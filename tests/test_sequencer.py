@@ -39,9 +39,10 @@ def test_rtl_picks_the_python_search_code_at_4_us(tmp_path, match_code, seed):
     assert abs(result.code + 0.5 * result.half - match_code) <= 0.5 + 1e-9
 
 
-def test_rtl_and_python_agree_at_200_ns_with_ties(tmp_path):
-    # an eighth of a count a step, so most conversions tie
-    frequencies = channels(14.3, 0.125 / 200e-9)
+@pytest.mark.parametrize("match_code", [14.3, 5.6, 27.1])
+def test_rtl_and_python_agree_at_200_ns_with_ties(tmp_path, match_code):
+    # a fifth of a count a step, so conversions near the balance tie
+    frequencies = channels(match_code, 0.2 / 200e-9)
     for seed in (5, 6, 7):
         phases = seeded_phases(seed)
         result = sequencer.calibrate(frequencies, phases, tmp_path / str(seed), fast=True)
@@ -71,12 +72,14 @@ def test_records_come_from_cal_lo_then_cal_hi(tmp_path):
 
 
 def test_counts_follow_each_channel_in_both_orders(tmp_path):
-    for frequency_a, frequency_b in ((250e6, 310e6), (310e6, 250e6)):
+    # B over A's 1001 periods counts 1239, where a 4 us window of its own would hold 1240
+    for frequency_a, frequency_b, count_b in ((250.3e6, 310e6, 1239), (310e6, 250.3e6, 1001)):
         entries = {("mid", 16, False): (frequency_a, frequency_b)}
-        result = sequencer.run(entries, [(0.3, 0.7)], tmp_path)
+        result = sequencer.run(entries, [(0.3, 0.2)], tmp_path)
         conversion = result.conversions[0]
         assert conversion.count_a == calibration.count(frequency_a, 4e-6, 0.3)
-        assert conversion.count_b == calibration.count(frequency_b, 4e-6, 0.7)
+        assert (conversion.count_a, conversion.count_b) == calibration.counts(frequency_a, frequency_b, 4e-6, 0.3, 0.2)
+        assert conversion.count_b == count_b
 
 
 def test_a_code_outside_the_table_is_reported(tmp_path):

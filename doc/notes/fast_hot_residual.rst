@@ -165,5 +165,6 @@ frames of a run, as with both channels on one edge. The step also reaches the fu
 where 1 count at 1 us is about 1.3 mV. A run of 2260 ns took 9 minutes at 20 ps
 against 8 at 50 ps. The tt and slow_cold samples were not run again.
 
-The tie rule still pulls the 200 ns search low by about half a code. With the
-20 ps step it did not cost a count on these samples.
+The tie rule of that time pulled the 200 ns search low by about half a code. With
+the 20 ps step it did not cost a count on these samples. The rule has since been
+replaced (The 200 ns search).

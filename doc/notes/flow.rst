@@ -25,7 +25,7 @@ flow/constraint.sdc holds the constraints below. A derate of 5 % (0.95 early, 1.
      - count[11:1] is clocked by the inverted count[0]. A generated clock on the register's own output crashes the clock-tree builder, so it is placed on the kit inverter after the register.
    * - clock groups
      - asynchronous: clk, vco_a with carry_a, vco_b with carry_b
-     - The counts cross into the clk domain only after the window has closed and the counters have stopped. Enable and clear reach the counters through two-flop synchronisers.
+     - The counts cross into the clk domain only after the window has closed and the counters have stopped. Enable and clear reach the counters through two-flop synchronisers, as does counter A's synchronised enable, which gives counter B its window while calibrating.
    * - rst_n, test_fast, start
      - 2 ns input delay on clk
      - a fifth of the clk period, as in the flow's example design for the kit
@@ -33,7 +33,7 @@ flow/constraint.sdc holds the constraints below. A derate of 5 % (0.95 early, 1.
      - 2 ns output delay on clk
      - as for the inputs
 
-The upper counter stages count on the falling edge of count[0]. In rtl/bosc_counter.sv this inversion is an instance of the kit's sg13g2_inv_1, named carry_inverter, inside `ifdef SYNTHESIS`, which the flow's slang frontend defines. Icarus compiles the plain inversion instead (`make -s rtl-bench`, the whole-circuit bench and the model), so the RTL behaves as before and does not depend on the kit's cell models.
+The upper counter stages count on the falling edge of count[0]. In rtl/bosc_counter.sv this inversion is an instance of the kit's sg13g2_inv_1, named carry_inverter, inside `ifdef SYNTHESIS`, which the flow's slang frontend defines. The kit delay cell on the upper stages' clear (clear_delay, sg13g2_dlygate4sd3_1) sits in the same block. Icarus compiles the plain inversion and a plain wire instead (`make -s rtl-bench`, the whole-circuit bench and the model), so the RTL behaves as before and does not depend on the kit's cell models.
 
 Flow settings
 -------------
@@ -65,6 +65,9 @@ Flow settings
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 50 %, 0.70
      - small die that routes clean
+   * - PRE_FLOORPLAN_TCL
+     - flow/keep_clear_delay.tcl, dont_touch on both clear delay cells
+     - See the failures below.
    * - PRE_CTS_TCL
      - flow/keep_carry.tcl, dont_touch on both carry inverters
      - See the failures below.
@@ -80,15 +83,15 @@ The figures come from `make -s flow-bench`, run by `signoff sim signoff/bosc.tom
 ================================ ============ ============ ==========================
 Figure                           slow         fast         bench figure
 ================================ ============ ============ ==========================
-worst setup slack                0.279 ns     1.083 ns     setup_slack_ns = 0.279
-worst hold slack                 0.274 ns     0.116 ns     hold_slack_ns = 0.1162
+worst setup slack                0.581 ns     1.082 ns     setup_slack_ns = 0.5808
+worst hold slack                 0.276 ns     0.117 ns     hold_slack_ns = 0.1172
 detailed-route violations        0                         drc_violations = 0
 reset test on the routed netlist 53 checks, 0 failed       reset_failures = 0
 ================================ ============ ============ ==========================
 
-The worst setup check at slow is the recovery of count[0] after the clear is released. The worst hold check at fast is the second stage of the enable synchroniser. The detailed router ended clean after five iterations.
+The worst setup check at slow is the recovery of count[0] after the clear is released. The worst hold check at fast is the second stage of the clear synchroniser, and the removal of the upper stages' clear keeps 0.174 ns. The detailed router ended clean after four iterations.
 
-The routed block holds 614 standard cells (135 flip-flops, 288 multi-input cells, 129 timing repair buffers, 29 clock buffers and 33 inverters) with 11 746 um2 of cell area. The core measures 144 um by 140 um (20 140 um2, 58 % used) and the die 179.7 um by 179.7 um. The bench took 90 s on 2 cores, of which the flow's own steps took 63 s.
+The routed block holds 670 standard cells (134 flip-flops, 330 multi-input cells, 131 timing repair buffers, 2 delay cells, 29 clock buffers and 44 inverters) with 12 634 um2 of cell area. The core measures 147.8 um by 143.6 um (21 236 um2, 59 % used) and the die 183.3 um by 183.3 um. `make -s flow-bench` took 6 minutes of wall time on 2 cores in the run that gave these figures.
 
 The reset test is tests/rtl/reset_tb.sv as it is, compiled in Icarus with the routed netlist (6_final.v) and the kit's cell models from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog. It fails on any unknown output in reset and on every cycle after it. Icarus prints "sorry: ifnone with an edge-sensitive path is not supported" for the models' specify blocks and compiles on. The models carry zero delays, so only the function is simulated. The messages go to build/flow/reset_routed.log.
 
@@ -107,5 +110,8 @@ Failures
    * - The flow's final report gives a hold worst slack of -0.279 ns (finish__timing__hold__ws in 6_report.json), and the repair after CTS and after global routing ends with ``[WARNING RSZ-0064] Unable to repair all hold checks within margin.``
      - The flow's session loads both corners and gives the divided clocks the slow corner's delays up to the carry inverter at the fast corner too. The failing check is the removal of clear_sync[1] at count[1] against carry_a. With the fast corner loaded alone, the removal checks of both counters have at least 0.165 ns of slack.
      - flow/run.sh times the finished block once for each corner through the flow's own `make run` with CORNERS set to that corner (flow/corner_slack.tcl), and the bench reads those reports. The flow's repair still places a delay cell (sg13g2_dlygate4sd3_1) on each counter's clear path for the apparent miss, which leaves the 0.279 ns of recovery slack at slow.
+   * - With counter B's window taken from A's synchronised enable during calibration, the hold row read -0.102 ns, and the worst check at fast was the removal of counter B's clear at count[10] against carry_b (-0.053 ns). The netlist held no delay cell on B's clear path.
+     - The upper stages' divided clock reaches them through count[0] and the carry inverter after a clear released at the same VCO edge, and the flow's repair, whose session carries the wrong latencies at fast, no longer placed a delay cell there. A delay cell kept dont_touch from CTS on was removed by the floorplan's timing repair before that.
+     - The RTL puts a kit delay cell (clear_delay, sg13g2_dlygate4sd3_1) on each counter's upper clear under SYNTHESIS, and flow/keep_clear_delay.tcl, sourced as PRE_FLOORPLAN_TCL, marks both dont_touch. The removal check keeps 0.174 ns at fast and the recovery checks 0.581 ns at slow.
 
 The flow's `make lvs` is not run, because it fails as installed and the logic needs no LVS.

@@ -41,9 +41,9 @@ within about 0.15 step of the visited code. The earlier rule, in which ties
 alternate and the first tie clears its bit, made the search end one code lower and
 add half a step, so a sample with one tie was left half a step slow. Over the 20
 samples at tt the residual then averaged -0.51 mV, where it should centre on zero.
-With 4 us windows a tie now keeps its bit and leaves half low, so the code stays on
-the balance. With the 200 ns windows of the test mode a step is a fraction of a
-count and ties keep alternating as before.
+With 4 us windows a tie now ends the search on the visited code with half low, so
+the code stays on the balance. The 200 ns search of the test mode is described in
+The 200 ns search.
 
 Failed mid-level sources
 ------------------------

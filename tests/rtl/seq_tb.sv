@@ -130,7 +130,6 @@ module seq_tb;
     logic        ref_half;
     logic [2:0]  ref_select;
     logic        ref_cal_done;
-    logic        ref_tie_clears;
     logic        ref_balanced;
     int          ref_conversion;
     logic [11:0] ref_lo_a, ref_lo_b, ref_hi_a, ref_hi_b;
@@ -140,7 +139,6 @@ module seq_tb;
         ref_half = 1'b0;
         ref_select = 3'b011;
         ref_cal_done = 1'b0;
-        ref_tie_clears = 1'b1;
         ref_balanced = 1'b0;
         ref_conversion = 0;
         ref_lo_a = 0;
@@ -151,25 +149,22 @@ module seq_tb;
 
     task automatic reference_step(input int a, input int b);
         int position;
-        bit keep;
         ref_conversion++;
         if (ref_conversion <= 5) begin
             position = 5 - ref_conversion;
-            if (b > a)
-                keep = 1'b0;
-            else if (b < a)
-                keep = 1'b1;
-            else if (!test_fast) begin
-                keep = 1'b1;
+            if (ref_balanced) begin
+                if (test_fast && b > a && ref_trim > 0)
+                    ref_trim = ref_trim - 1;
+                else if (test_fast && b < a && ref_trim < 31)
+                    ref_trim = ref_trim + 1;
+            end else if (b == a)
                 ref_balanced = 1'b1;
-            end else begin
-                keep = !ref_tie_clears;
-                ref_tie_clears = !ref_tie_clears;
-            end
-            ref_trim[position] = keep;
-            if (position > 0)
-                ref_trim[position - 1] = 1'b1;
             else begin
+                ref_trim[position] = b < a;
+                if (position > 0)
+                    ref_trim[position - 1] = 1'b1;
+            end
+            if (position == 0) begin
                 ref_half = !ref_balanced;
                 ref_select = 3'b010;
             end
@@ -213,6 +208,10 @@ module seq_tb;
         a = count_a;
         b = count_b;
         expected_a = f_a_mhz * expected_window * 0.01;
+
+        // while calibrating, B is counted over A's whole periods
+        if (!ref_cal_done)
+            expected_b = expected_b * a / expected_a;
         check(enabled_cycles == expected_window,
               $sformatf("window of %0d cycles, expected %0d", enabled_cycles, expected_window));
         check(a >= expected_a - 1.0 && a <= expected_a + 1.0,
@@ -301,7 +300,7 @@ module seq_tb;
         scripted = 1'b0;
     endtask
 
-    real offsets_fast [6] = '{0.1, 0.9, -0.9, 3.0, -5.0, 0.0};
+    real offsets_fast [10] = '{0.1, 0.9, -0.9, 3.0, -5.0, 0.0, 7.7, -7.7, 12.4, -12.4};
 
     initial begin
 
@@ -336,21 +335,25 @@ module seq_tb;
         model_case(-0.9, 1'b0, 1.125, 0.9);
         f_a_mhz = 250.0;
 
-        // 200 ns windows: a step is an eighth of a count, so ties are common
+        // 200 ns windows: a count is five steps of 1 MHz, and a tie leaves B
+        // within one count of A, which later conversions narrow
         foreach (offsets_fast[i]) begin
-            model_case(offsets_fast[i], 1'b1, 0.625, 0.0);
+            model_case(offsets_fast[i], 1'b1, 1.0, 5.0);
             check(int'(lo_b) - int'(lo_a) <= 1 && int'(lo_a) - int'(lo_b) <= 1,
                   $sformatf("lo records %0d and %0d", lo_a, lo_b));
             check(int'(hi_b) - int'(hi_a) <= 1 && int'(hi_a) - int'(hi_b) <= 1,
                   $sformatf("hi records %0d and %0d", hi_a, hi_b));
         end
 
-        // at 200 ns ties alternate, starting by clearing
-        scripted_case("=====", 1'b1, 5'b01010, 1'b1);
-        scripted_case("=a=b=", 1'b1, 5'b01100, 1'b1);
-        scripted_case("b=a==", 1'b1, 5'b00110, 1'b1);
+        // at 200 ns the first tie ends the bit search, and each later
+        // difference moves the code one step
+        scripted_case("=====", 1'b1, 5'b10000, 1'b0);
+        scripted_case("=bbbb", 1'b1, 5'b01100, 1'b0);
+        scripted_case("b=a==", 1'b1, 5'b01001, 1'b0);
+        scripted_case("a=bb=", 1'b1, 5'b10110, 1'b0);
+        scripted_case("babab", 1'b1, 5'b01010, 1'b1);
 
-        // at 4 us a tie keeps its bit and holds half low
+        // at 4 us the first tie ends the search
         scripted_case("=bbbb", 1'b0, 5'b10000, 1'b0);
         scripted_case("a=bbb", 1'b0, 5'b11000, 1'b0);
         scripted_case("baab=", 1'b0, 5'b01101, 1'b0);

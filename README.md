@@ -13,7 +13,7 @@ rail, cal_lo, cal_hi
 
 ## Status
 
-Every block of both channels is on transistors, with the logic that it needs. bosc_core (both samplers with their hold capacitors and both VCOs) is drawn by layout/core.py, passes DRC and LVS in signoff/bosc_core.toml, and every bench of signoff/bosc.toml simulates it from its extracted layout (capacitance only). The other blocks stay schematics. The start-up search balances the channels in the middle of the rail, with cal_lo and cal_hi selected together (doc/notes/mid_balance.rst). The model (model/) is fitted at every corner from block runs and agrees with the transistor chain within a count at every corner. The estimator (estimator/) turns count files into the rail's autocovariance and spectrum. The logic goes through the kit's stock OpenROAD flow (flow/). doc/datasheet.rst is the reference manual. Each VCO's ring now runs from one supply node fed by five copies of its current mirror, which brings the channel gain mismatch from about 1.5 % to 0.4 to 0.5 % sigma at every corner. While the rings are stopped, stop devices on three ring nodes and a load on the ring's supply hold every node, so the operating point converges on the drawn core and each ring's period holds from its first edge. The offset over the rail is sampled at every corner with 20 mismatch samples. Everything that is not met is listed in signoff/pending, which CI prints. The last clean-clone CI run, at commit 76bf8f3, met every row of both configurations, but signoff/bosc.toml ended SIGNOFF FAIL because four rows of signoff/pending that it met were still listed; they were removed after that commit, which .ci/run has not yet been run on (doc/notes/ci.rst).
+Every block of both channels is on transistors, with the logic that it needs. bosc_core (both samplers with their hold capacitors and both VCOs) is drawn by layout/core.py, passes DRC and LVS in signoff/bosc_core.toml, and every bench of signoff/bosc.toml simulates it from its extracted layout (capacitance only). The other blocks stay schematics. The start-up search balances the channels in the middle of the rail, with cal_lo and cal_hi selected together (doc/notes/mid_balance.rst). While calibrating, counter B counts over counter A's periods, so the 200 ns search of the test mode leaves B within a count of A; the model bench checks it on the sequencer RTL with both rings started at reset release, over 2900 offsets and start timings a corner (doc/notes/search_200ns.rst). The model (model/) is fitted at every corner from block runs and agrees with the transistor chain within a count at every corner. The estimator (estimator/) turns count files into the rail's autocovariance and spectrum. The logic goes through the kit's stock OpenROAD flow (flow/). doc/datasheet.rst is the reference manual. Each VCO's ring now runs from one supply node fed by five copies of its current mirror, which brings the channel gain mismatch from about 1.5 % to 0.4 to 0.5 % sigma at every corner. While the rings are stopped, stop devices on three ring nodes and a load on the ring's supply hold every node, so the operating point converges on the drawn core and each ring's period holds from its first edge. The offset over the rail is sampled at every corner with 20 mismatch samples. Everything that is not met is listed in signoff/pending, which CI prints. The last clean-clone CI run, at commit 76bf8f3, met every row of both configurations, but signoff/bosc.toml ended SIGNOFF FAIL because four rows of signoff/pending that it met were still listed; they were removed after that commit, which .ci/run has not yet been run on (doc/notes/ci.rst).
 
 The drawn core measures 117 um by 101 um (doc/notes/core_layout.rst).
 
