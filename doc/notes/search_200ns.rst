@@ -95,3 +95,8 @@ search's rule written out again in its reference model, and with added cases at
 held to less than one count, and scripted ties followed by differences. Two offset
 samples at tt (signoff sim, samples 1 and 2) pick codes 13 and 18 with half high at
 4 us, with the sequencer RTL agreeing with the Python search on every conversion.
+
+In the clean-clone CI run at commit ea94076 the model bench gave the same sweep
+figures, and the whole-circuit bench took 7 conversions at every corner and left
+1, 0 and 0 counts between the records at tt, slow_cold and fast_hot, with codes 15,
+17 and 14.
