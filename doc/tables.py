@@ -43,6 +43,7 @@ SOURCES = {
     "model.cal_sweep_records_counts": "RTL on the model's rings, fitted to extracted core",
     "model.cal_sweep_left_counts": "RTL on the model's rings, fitted to extracted core",
     "model": "model, fitted to extracted core",
+    "trim": "model, fitted to extracted core",
     "psd": "model",
     "rtl": "RTL in Icarus",
     "flow": "routed logic",

@@ -5,7 +5,7 @@ import resource
 import sys
 from pathlib import Path
 
-from model import fit, sampler, spice, startup, vco
+from model import fit, sampler, spice, startup, trim, vco
 from model.calibration import CODE_MID
 
 CHECK_LEVELS = tuple(round(1.08 + 0.02 * step, 2) for step in range(13))
@@ -42,7 +42,6 @@ def figures(parameters, runs, table):
     a, b = parameters.a, parameters.b
     error_a = worst([row["error_a"] for row in table])
     error_b = worst([row["error_b"] for row in table])
-    trim_slope = vco.slope(b, runs["trim_held_v"])
     return {
         "error_counts": abs(worst([error_a, error_b])),
         "error_a_counts": error_a,
@@ -60,9 +59,7 @@ def figures(parameters, runs, table):
         "k2_mhz_per_v2": 0.5 * (a.k2_hz_per_v2 + b.k2_hz_per_v2) / 1e6,
         "k3_mhz_per_v3": 0.5 * (a.k3_hz_per_v3 + b.k3_hz_per_v3) / 1e6,
         "k4_mhz_per_v4": 0.5 * (a.k4_hz_per_v4 + b.k4_hz_per_v4) / 1e6,
-        "trim_step_mhz": parameters.trim_step_hz / 1e6,
-        "trim_step_mv": parameters.trim_step_hz / trim_slope * 1e3,
-        "half_step_mv": parameters.half_step_hz / trim_slope * 1e3,
+        **trim.figures(parameters.trim_step_hz, parameters.half_step_hz, runs["trim_slope_hz_per_v"]),
         "ktc_estimate_uv": parameters.ktc_v * 1e6,
         "held_fit_mv": max(runs["residuals"]["a"][0], runs["residuals"]["b"][0]) * 1e3,
         "vco_fit_mhz": max(runs["residuals"]["a"][1], runs["residuals"]["b"][1]) / 1e6,

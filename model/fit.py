@@ -28,6 +28,7 @@ LEVEL_VECTORS = ("vco_a", "vco_b", "xafe.hold_a", "xafe.hold_b")
 # the search balances the channels in the middle of the rail, so the trim is taken there
 TRIM_LEVEL = 1.19
 TRIM_CODES = (8, 24)
+TRIM_SLOPE_LEVELS = (1.17, 1.21)
 
 # the sampler bench's deck, which defines the aperture
 SAMPLER_DECK = Path(__file__).resolve().parent.parent / "benches" / "sampler.sp"
@@ -261,6 +262,37 @@ def noise_run(corner, folder, run=spice.run):
     return sigma
 
 
+def trim_runs(corner, folder, run=spice.run):
+    """Channel B at the trim level at codes 8, 24 and 16 and at 16 with half, and B's slope there.
+
+    Every run holds one level with the same timing, so that the differences between runs, the
+    half step's 0.5 MHz among them, carry no settling of their own.
+    """
+    trims = {code: level_run(corner, folder, f"trim_c{code}", [TRIM_LEVEL], code=code, run=run)[0]
+             for code in (*TRIM_CODES, CODE_MID)}
+    halved = level_run(corner, folder, "trim_half", [TRIM_LEVEL], half=True, run=run)[0]
+    low, high = (level_run(corner, folder, f"trim_slope_{round(level * 100)}", [level], run=run)[0]
+                 for level in TRIM_SLOPE_LEVELS)
+    return trims, halved, held_slope(low, high)
+
+
+def held_slope(low, high):
+    """Channel B's Hz per volt of its held level, between two rows of a level run."""
+    rise = high["hold_b"] - low["hold_b"]
+    if not abs(rise) > 1e-3:
+        raise spice.SimulationError(f"held level moved {rise * 1e3:.3g} mV between {low['level']} and {high['level']} V")
+    slope = (high["f_b"] - low["f_b"]) / rise
+    if not slope > 0:
+        raise spice.SimulationError(f"channel B's gain {slope:.4g} Hz/V at its held level is not positive")
+    return slope
+
+
+def trim_terms(trims, halved):
+    """Channel B's Hz per trim code and for half, from the trim runs."""
+    low, high = TRIM_CODES
+    return (trims[high]["f_b"] - trims[low]["f_b"]) / (high - low), halved["f_b"] - trims[CODE_MID]["f_b"]
+
+
 def fit(folder):
     """The model's parameters from every block run at the corner that signoff set, run in folder."""
     return measure(folder)[0]
@@ -274,9 +306,7 @@ def measure(folder, run=spice.run):
 
     sampler = sampler_run(corner, folder, run)
     levels = level_run(corner, folder, "vco", VCO_LEVELS, run=run)
-    trims = {code: level_run(corner, folder, f"trim_c{code}", [TRIM_LEVEL], code=code, run=run)[0]
-             for code in (*TRIM_CODES, CODE_MID)}
-    halved = level_run(corner, folder, "trim_half", [TRIM_LEVEL], half=True, run=run)[0]
+    trims, halved, trim_slope = trim_runs(corner, folder, run)
     ktc = noise_run(corner, folder, run)
 
     fitted = {}
@@ -288,13 +318,11 @@ def measure(folder, run=spice.run):
         fitted[name] = channel
         residuals[name] = (held_residual, vco_residual)
 
-    low, high = TRIM_CODES
-    trim_step = (trims[high]["f_b"] - trims[low]["f_b"]) / (high - low)
-    half_step = halved["f_b"] - trims[CODE_MID]["f_b"]
+    trim_step, half_step = trim_terms(trims, halved)
     parameters = Parameters(
         corner=corner["SIGNOFF_CORNER"], a=fitted["a"], b=fitted["b"],
         aperture_s=0.5 * (sampler["a"]["aperture_s"] + sampler["b"]["aperture_s"]),
         feedthrough=0.5 * (sampler["a"]["feedthrough"] + sampler["b"]["feedthrough"]),
         trim_step_hz=trim_step, half_step_hz=half_step, ktc_v=ktc)
     return parameters, {"sampler": sampler, "levels": levels, "trims": trims, "half": halved,
-                        "residuals": residuals, "trim_held_v": trims[CODE_MID]["hold_b"]}
+                        "residuals": residuals, "trim_slope_hz_per_v": trim_slope}

@@ -77,6 +77,11 @@ xafe rail cal_lo cal_hi samp samp sel_rail sel_lo sel_hi t0 t1 t2 t3 t4 half rst
 * slow_cold, where nodes held only by off devices leak next to nothing; without it ngspice
 * falls back to a transient operating point. It draws 1 pA per volt.
 .options rshunt={rshunt}
+
+* The figures are differences between the channels. Against 5 ps steps at reltol 1e-4, the
+* difference in each window of tt sample 15 was within 0.16 MHz at 20 ps and 1e-4, and within
+* 0.11 MHz at 40 ps and 1e-3, which takes half the time (Offset bench, Step and tolerance).
+.options reltol=1e-3
 {nodeset}
 .control
 set num_threads=1
@@ -90,7 +95,7 @@ RSHUNT = 1e12
 TRANSIENT = """set wr_singlescale
 set wr_vecnames
 save vco_a vco_b
-tran 20p {stop_ns:.1f}n
+tran 40p {stop_ns:.1f}n
 wrdata {stem}.data v(vco_a) v(vco_b)"""
 
 # Starting points for a run whose operating point ngspice reached only by its transient

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from model import bench, count_check, fit
+from model import bench, count_check, fit, vco
 
 from test_model_chain import model
 
@@ -45,7 +45,7 @@ def test_chain_b_carries_the_half_step():
     assert frequency_b - frequency_a == pytest.approx(terms.half_step_hz)
 
 
-RUNS = {"trim_held_v": 1.16, "residuals": {"a": (1e-4, 2e4), "b": (2e-4, 1e4)}, "levels": []}
+RUNS = {"trim_slope_hz_per_v": vco.slope(model().b, 1.16), "residuals": {"a": (1e-4, 2e4), "b": (2e-4, 1e4)}, "levels": []}
 
 
 @pytest.mark.parametrize("shift_a, shift_b, worst", [(0.4e6, -1.3e6, 1.3), (-1.3e6, 0.4e6, 1.3),

@@ -126,7 +126,7 @@ def writing_run(frequency_a, frequency_b):
     """Stands for ngspice: writes both channels as pulse trains over the whole run."""
 
     def run(deck_text, folder, stem, names):
-        stop = float(deck_text.split("\ntran 20p ")[1].split("n")[0]) * 1e-9
+        stop = float(deck_text.split("\ntran 40p ")[1].split("n")[0]) * 1e-9
         columns = [pulse_train(frequency, 0.5, int(stop * frequency) + 1) for frequency in (frequency_a, frequency_b)]
         times = sorted(set(columns[0][0]) | set(columns[1][0]))
         rows = [" time v(vco_a) v(vco_b)"]

@@ -96,9 +96,11 @@ sampler   the sampler bench's deck as it      aperture and feedthrough, each the
 vco       rings running, code 16, half low;   per channel p0, g and c (held level
           1.07 to 1.31 V in 40 mV steps,      against the input) and f0 to K4
           then 1.33 V                         (frequency against the held level)
-trim      four runs at 1.19 V with equal      step = (f_B(24) - f_B(8)) / 16, and the
+trim      four runs at 1.19 V with equal      step = (f_B(24) - f_B(8)) / 16, the
           timing: code 8, 24 and 16 with      half step from code 16 with half high
-          half low, code 16 with half high    less half low
+          half low, code 16 with half high;   less half low, and B's slope against
+          two more at 1.17 and 1.21 V,        its held level from 1.17 to 1.21 V
+          code 16, half low
 noise     rings stopped, track, 1.20 V        ktc
 chain     code 16, half high; 1.08 to         both transistor frequencies and held
           1.32 V in 20 mV steps, one          levels at each level
@@ -121,8 +123,11 @@ sampler bench's own deck, so the model bench prints no aperture.
 error_counts is the largest magnitude of (f_model - f_transistor) x 1 us over
 both channels and the 13 levels, unquantised, because two counts with
 independent phases differ by a count even for a perfect fit. trim_step_mv and
-half_step_mv are B's frequency steps over B's VCO slope at the held level of the
-trim runs, so they are referred to the hold node, where the trim DAC was sized.
+half_step_mv are B's frequency steps over B's slope against its held level between
+the runs at 1.17 and 1.21 V, so they are referred to the hold node, where the trim
+DAC was sized. The trim bench (`python3 -m model.trim`) makes the trim runs alone and
+prints the same terms, so that the row model_trim_step and the trim DAC fault take
+minutes rather than the whole model bench.
 
 Results
 -------
@@ -199,11 +204,15 @@ Circuit fault
 
 tests/faults/trimdac_diode_width.patch writes the trim DAC's reference diode 24u
 wide instead of 48u. Run on a patched copy of the tree with
-`signoff sim signoff/bosc.toml model -j 3`, it moves trim_step_mv to 4.74, 4.23
-and 5.29 mV at tt, slow_cold and fast_hot, against 2.52, 2.24 and 2.82 mV without
-it, and the row model_trim_step (2.0 to 3.0 mV) is missed at every corner.
-model_agreement stays met (0.53, 0.40 and 0.40 counts), because the fit follows
-the changed DAC.
+`signoff sim signoff/bosc.toml model -j 3`, when the trim step was still referred
+to the hold node by the VCO fit's slope, it moved trim_step_mv to 4.74, 4.23 and
+5.29 mV at tt, slow_cold and fast_hot, against 2.52, 2.24 and 2.82 mV without it.
+model_agreement stayed met (0.53, 0.40 and 0.40 counts), because the fit follows
+the changed DAC. The row model_trim_step (2.0 to 3.0 mV) now reads the trim bench,
+and signoff reruns that bench alone for the fault. With `signoff sim
+signoff/bosc.toml trim -j 3` on a patched copy the trim bench reads 4.75, 4.25 and
+5.36 mV, against 2.53, 2.25 and 2.83 mV without it, so the row is missed at every
+corner. The three corners took 5 minutes side by side.
 
 
 Agreement with the ring on a shared supply

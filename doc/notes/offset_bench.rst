@@ -84,13 +84,13 @@ The untrimmed offset is referred to the slope at 1.20 V at the picked code. A po
 samples the residual must centre on zero, because half turns the truncating search
 into a rounding one.
 
-A sample costs about 635 ns of transient in six runs, near 35000 time points at the
-20 ps step that the frequencies need (a 50 ps step moved the input-referred offset
-by 7 %).
+A sample costs about 635 ns of transient in six runs. Each deck caps the step at
+40 ps and sets reltol to 1e-3 (Step and tolerance).
 
-Two cheaper settings were run on the extracted core at tt, on samples 1 and 2 of the
-sign-off seeds (`signoff sim signoff/bosc.toml offset --corner tt --samples 2 -j 1`),
-against 185 s for sample 1 as the bench stands. Neither is kept.
+Two cheaper settings were run earlier on the extracted core at tt, on samples 1 and
+2 of the sign-off seeds (`signoff sim signoff/bosc.toml offset --corner tt --samples 2
+-j 1`), with the kit's reltol of 1e-4 and against 185 s for sample 1 with a 20 ps
+step. Neither is kept.
 
 ================== ============ =========================================================
 Setting            Sample 1     Figures against the bench as it stands
@@ -101,8 +101,41 @@ Setting            Sample 1     Figures against the bench as it stands
 two periods                     against 1.21, at the same code 18
 ================== ============ =========================================================
 
-The offset moves by more than a tenth of the row's 5 mV in both, so the window and
-the step stay, and a sample keeps its cost of about 3 minutes.
+The offset moves by more than a tenth of the row's 5 mV in both, so the 30 ns window
+stays.
+
+Step and tolerance
+------------------
+
+The figures are differences between the channels, which share every time step and
+sample on one edge, so an error common to both cancels. The decks of three samples
+from the clean-clone CI run at commit ea94076 were run again as `ngspice -b`, one
+core each, with 5 ps steps at reltol 1e-4 as the reference. Errors of B - A against
+that reference:
+
+====================================== ================ ================
+Run                                    20 ps, 1e-4      40 ps, 1e-3
+====================================== ================ ================
+tt sample 1, code 16, both levels      +0.026 MHz       +0.026 MHz
+tt sample 15, code 12 with half,       +0.164 MHz       +0.060 MHz
+both levels
+tt sample 15, code 12 with half,       up to 0.156 MHz  up to 0.112 MHz
+the six levels of the rail run
+slow_cold sample 15, code 13,          +0.143 MHz       +0.013 MHz
+both levels
+slow_cold sample 15, code 12 with      +0.277 MHz       not run
+half, both levels
+slow_cold sample 15, code 13 with      not run          +0.007 MHz
+half, both levels
+====================================== ================ ================
+
+0.1 MHz is about 0.25 mV at the input. In slow_cold sample 15 the 20 ps runs led the
+search to code 12 with half, where B runs 0.44 MHz below A by the reference, and the
+40 ps runs to code 13 without it, where B runs 0.03 MHz below. Channel A's own
+frequency reads up to 0.6 % high at 40 ps and reltol 1e-3, which only scales the
+slopes that refer the differences to the input. The run at code 16 of tt sample 1
+took 16 s at 40 ps and reltol 1e-3 against 28 s at 20 ps and 1e-4, on an otherwise
+idle core, and the bench's decks now use the former.
 
 Failures
 --------
