@@ -45,8 +45,8 @@ The plan was reviewed twice before design work, each time from the requirements 
    * - DR7
      - CI time. Offset, system, model, flow, the core's configuration and four faults come to 210 to 250 core-minutes against 240.
      - medium
-     - System bench at 20 minutes a corner at most, offset at 2 minutes a sample, faults aimed at the tracking, droop and rtl benches.
-     - CI log, which prints each bench's time
+     - System bench at 20 minutes a corner at most, offset at 2 minutes a sample, faults aimed at short benches (the trim DAC fault at the trim bench).
+     - CI log, which prints each bench's time; 71 minutes in the clean-clone CI run at commit 1377258, over both budgets (signoff/pending ci_time, offset_bench_time, system_bench_time)
    * - R1
      - 4 us search with balance at code 18.05. With trim_half high during the search, the search keeps the largest code with code + 0.5 at or below the balance and ends at 17, so B is left 0.5 to 1.5 steps slow once trim_half drops.
      - high

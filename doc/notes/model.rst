@@ -173,6 +173,13 @@ other figure at tt matched the table to its digits, error_counts included (0.544
 and the run took 506 s of ngspice CPU time. slow_cold and fast_hot were not rerun. The rows model_agreement (at most
 1 count) and model_trim_step (2.0 to 3.0 mV) are met at every corner.
 
+trim_step_mv and half_step_mv in the table are referred to the hold node by the VCO
+fit's slope, as the bench did then. With B's slope from the runs at 1.17 and 1.21 V,
+the clean-clone CI run at commit 1377258 gave a trim step of 2.53, 2.25 and 2.83 mV
+and a half step of 1.30, 0.50 and 1.44 mV at tt, slow_cold and fast_hot, against
+2.53, 2.25 and 2.81 mV and 1.30, 0.50 and 1.43 mV by the fit's slope in the run at
+commit ea94076.
+
 Count check
 -----------
 

@@ -166,35 +166,41 @@ Results
 
 With the ring on its shared supply (VCO matching, Ring on a shared supply), the stop
 devices on n3 and n5 and the stopped load, and the core redrawn with them, the bench
-ran in the clean-clone CI run at commit 76bf8f3, 20 fixed-seed samples at each
-corner, extracted core, the other blocks on the schematic. Every sample ran, and no
-run needed the restart from a node set (Operating points, Fix).
+ran in the clean-clone CI run at commit 1377258 with the 40 ps step at reltol 1e-3,
+20 fixed-seed samples at each corner, extracted core, the other blocks on the
+schematic. Every sample ran, and no run needed the restart from a node set
+(Operating points, Fix).
 
 =========================== =============== =============== ===============
 Figure                      tt, 20          slow_cold, 20   fast_hot, 20
 =========================== =============== =============== ===============
-offset_mv, worst            2.07            2.30            2.41
-offset_low_mv               -2.07 to 1.60   -2.30 to 1.21   -1.59 to 0.76
-offset_mid_mv               -1.26 to 1.23   -1.91 to 1.25   -1.61 to 0.56
-offset_high_mv              -1.29 to 1.43   -2.22 to 2.01   -2.41 to 0.80
-offset_cal_mv, worst        0.97            0.76            1.22
-residual_mv, mean           -0.07           -0.10           -0.33
-trim_half low               4 of 20         8 of 20         5 of 20
-gain_mismatch_pct           -1.20 to 1.02   -1.01 to 1.11   -1.30 to 0.76
-gain_mismatch_pct, sigma    0.46            0.46            0.51
-untrimmed_signed_mv, sigma  9.26            8.93            10.23
-offset_untrimmed_mv, worst  21.2            23.5            19.8
-trim_code                   10 to 24        11 to 26        9 to 22
-half_step_mv                0.59 to 1.62    0.41 to 1.51    1.14 to 1.76
-kvco_mhz_per_v              402 to 426      399 to 414      385 to 400
-kvco_high_mhz_per_v         396 to 415      376 to 392      404 to 422
-f_a_mhz                     325 to 336      342 to 353      292 to 303
+offset_mv, worst            2.27            2.08            2.22
+offset_low_mv               -2.27 to 1.59   -1.63 to 2.08   -1.72 to 2.22
+offset_mid_mv               -1.13 to 0.96   -0.34 to 0.09   -1.66 to 1.37
+offset_high_mv              -1.39 to 1.25   -1.60 to 0.58   -1.95 to 1.08
+offset_cal_mv, worst        0.97            0.48            1.20
+residual_mv, mean           -0.05           0.02            -0.15
+trim_half low               4 of 20         7 of 20         4 of 20
+gain_mismatch_pct           -1.18 to 1.11   -1.09 to 0.80   -1.48 to 0.94
+gain_mismatch_pct, sigma    0.48            0.38            0.55
+untrimmed_signed_mv, sigma  9.31            9.29            10.29
+offset_untrimmed_mv, worst  21.0            24.9            19.6
+trim_code                   10 to 24        11 to 27        9 to 22
+half_step_mv                0.75 to 1.59    -0.23 to 1.38   1.49 to 1.59
+kvco_mhz_per_v              396 to 423      379 to 412      383 to 396
+kvco_high_mhz_per_v         387 to 417      365 to 393      400 to 414
+f_a_mhz                     325 to 337      343 to 354      292 to 304
 restarts                    0               0               0
 =========================== =============== =============== ===============
 
 The offset over the rail stays below its 3.5 mV target at every corner, and the
 gain mismatch below 0.95 % sigma. The untrimmed sigma misses its 9.5 mV target at
-fast_hot, with 10.23 mV (signoff/pending).
+fast_hot, with 10.29 mV (signoff/pending). The half step is the difference of two
+runs on both levels, each off by up to about 0.25 mV (Step and tolerance), which is why
+it reads below zero in one slow_cold sample, where the trim bench gives 0.50 mV.
+The same seeds at the 20 ps step and reltol 1e-4, in the CI run at commit ea94076,
+gave a worst offset of 2.07, 2.30 and 2.00 mV and a gain mismatch of 0.46, 0.48 and
+0.52 % sigma.
 
 Before the stopped ring's devices were added, the clean-clone CI run at commit
 d3f4a5d lost 10 samples at tt and 10 at slow_cold on the operating point. The
